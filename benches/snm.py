@@ -10,14 +10,17 @@ POINTS = 401  # dc vsweep 0 1 0.0025
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        print("snm: SIGNOFF_DIR and SIGNOFF_VDD must be set", file=sys.stderr)
+        return 1
+    folder = Path(folder)
     try:
         q_swept = wrdata.read(folder / "vtc_q.txt", ["v(xcell.q)", "v(xcell.qb)"], POINTS)
         qb_swept = wrdata.read(folder / "vtc_qb.txt", ["v(xcell.qb)", "v(xcell.q)"], POINTS)
         margin = butterfly.margins(q_swept["v(xcell.q)"], q_swept["v(xcell.qb)"],
-                                   qb_swept["v(xcell.qb)"], qb_swept["v(xcell.q)"], vdd)
-    except (wrdata.TableError, butterfly.ButterflyError) as error:
+                                   qb_swept["v(xcell.qb)"], qb_swept["v(xcell.q)"], float(vdd))
+    except (wrdata.TableError, butterfly.ButterflyError, ValueError) as error:
         print(f"snm: {error}", file=sys.stderr)
         return 1
     print(f"lobe_q0_mv = {margin.q_low * 1000:.2f}")

@@ -69,14 +69,28 @@ def margins(forced_q, qb, forced_qb, q, vdd):
     u = np.linspace(low, high, GRID)
     gap = np.interp(u, u_a, w_a) - np.interp(u, u_b, w_b)
 
-    # Beyond each stable point the curves leave a thin sliver that is no lobe, so each lobe is
-    # looked for only between the stable points. A stable point is a crossing where the gap
-    # turns from negative to positive, Q = 0 on the left of u = 0 and Q = VDD on the right.
-    rising = [index + 1 for index in np.flatnonzero((gap[:-1] < 0) & (gap[1:] >= 0))]
-    left = max((index for index in rising if u[index] < 0), default=0)
-    right = min((index for index in rising if u[index] > 0), default=len(u) - 1)
-    inside = gap[left:right + 1]
-    return Margin(q_low=0.5 * float(inside.max()), q_high=0.5 * float(-inside.min()))
+    # Beyond each stable point the curves leave a sliver that is no lobe. A lobe of Q = 0 is a
+    # stretch where curve a lies above b that starts at the range's end or at a stable point with
+    # Q low and QB high; a lobe of Q = VDD lies below and ends at the range's end or at a
+    # stable point with Q high and QB low. A monostable pair has no such stretch for its lost
+    # state, and its lobe is then 0.
+    x, y = 0.5 * (np.interp(u, u_a, w_a) + u), 0.5 * (np.interp(u, u_a, w_a) - u)
+    q_low = (x < 0.5 * vdd) & (y > 0.5 * vdd)
+    q_high = (x > 0.5 * vdd) & (y < 0.5 * vdd)
+    lobes = [0.0, 0.0]
+    for first, last in _runs(gap > 0):
+        if not np.any(gap[:first] < 0) or q_low[first]:
+            lobes[0] = max(lobes[0], 0.5 * float(gap[first:last].max()))
+    for first, last in _runs(gap < 0):
+        if not np.any(gap[last:] > 0) or q_high[last]:
+            lobes[1] = max(lobes[1], 0.5 * float(-gap[first:last].min()))
+    return Margin(q_low=lobes[0], q_high=lobes[1])
+
+
+def _runs(mask):
+    """(first, end) index pairs of each stretch where mask holds, end exclusive."""
+    edges = np.flatnonzero(np.diff(np.concatenate(([0], mask.astype(int), [0]))))
+    return list(zip(edges[0::2], edges[1::2]))
 
 
 def snm(forced_q, qb, forced_qb, q, vdd):

@@ -7,7 +7,7 @@ import laygo2.object
 import laygo2.util.transform
 import numpy as np
 
-from .tech import GRID_NM, gds_layer, on_grid
+from .tech import GRID_NM, gds_layer, native_designs, on_grid
 
 
 class Drawing:
@@ -231,8 +231,6 @@ def laygo2_layout(source, references=None):
     VirtualInstances become cells named after their cellname. Native Instances refer to the
     designs of source by name, or else to references (the tech's via cells by default).
     """
-    from .tech import native_designs
-
     designs = _designs(source)
     layout = db.Layout()
     layout.dbu = 0.001

@@ -8,7 +8,8 @@ import pytest
 from heavel.export import laygo2_layout
 from heavel.primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP, Shapes, template
 from heavel.primitives.cases import CaseError, build
-from heavel.tech import LayerError, OffGridError, load_grids, load_templates
+from heavel.primitives.library import load_templates
+from heavel.tech import LayerError, OffGridError, load_grids
 from heavel.tech import grids as frame
 
 CASES = Path(__file__).parent / "cases" / "primitives"

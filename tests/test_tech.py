@@ -1,12 +1,18 @@
+import ast
+import subprocess
+import sys
+from pathlib import Path
+
 import klayout.db as db
 import laygo2.object
 import laygo2.object.database as ldb
 import pytest
 
+import heavel.tech
 from heavel.export import laygo2_layout, write_laygo2
+from heavel.primitives.library import Sg13g2Technology, load_templates
 from heavel.tech import (
-    GRID_NM, RULES, VIAS, LayerError, OffGridError, Sg13g2Technology, gds_layer, layermap, load_grids,
-    load_templates, native_designs,
+    GRID_NM, RULES, VIAS, LayerError, OffGridError, gds_layer, layermap, load_grids, native_designs,
 )
 from heavel.tech import grids as frame
 
@@ -190,3 +196,44 @@ def test_writer_refuses_two_layouts_under_one_name(tech):
     design.append([first, second])
     with pytest.raises(ValueError, match="two different layouts"):
         laygo2_layout(design)
+
+
+# the tech package is the ground floor, so nothing in it may reach up to these
+ABOVE_TECH = ("heavel.primitives",)
+
+
+def is_above_tech(module):
+    return any(module == name or module.startswith(name + ".") for name in ABOVE_TECH)
+
+
+def imported_modules(path, package):
+    tree = ast.parse(path.read_text(), filename=str(path))
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            yield from (alias.name for alias in node.names)
+        elif isinstance(node, ast.ImportFrom):
+            parts = package.split(".")
+            base = parts[:len(parts) + 1 - node.level] if node.level else []
+            module = ".".join(base + ([node.module] if node.module else []))
+            yield module
+            # from .. import primitives names a module, not an attribute
+            yield from (f"{module}.{alias.name}" for alias in node.names)
+
+
+def test_tech_imports_nothing_above_it():
+    root = Path(heavel.tech.__file__).parent
+    found = []
+    for path in sorted(root.rglob("*.py")):
+        package = ".".join(["heavel", *path.relative_to(root.parent).parent.parts])
+        found += [f"{path.name}: {module}" for module in imported_modules(path, package) if is_above_tech(module)]
+    assert not found
+
+
+def test_importing_tech_leaves_the_primitives_unloaded():
+    # load_grids once reached the primitives through a function-local import, so call it too
+    code = "import sys, heavel.tech; heavel.tech.load_grids(); print(*sorted(sys.modules))"
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True,
+                            cwd=Path(heavel.tech.__file__).parents[2])
+    loaded = result.stdout.split()
+    assert "heavel.tech" in loaded
+    assert not [module for module in loaded if is_above_tech(module)]

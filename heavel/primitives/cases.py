@@ -20,7 +20,8 @@ from pathlib import Path
 import laygo2.object.database
 import yaml
 
-from ..tech import load_grids, load_templates
+from ..tech import load_grids
+from .library import load_templates
 
 PLACEMENT = "placement_basic"
 CASE_KEYS = {"instances", "routes", "vias"}

@@ -2,14 +2,11 @@
 
 from .layers import LAYERS, PURPOSES, LayerError, gds_layer
 from .rules import GRID_NM, RULES, OffGridError, on_grid
-from .grids import LIBRARY, load_grids
-from .templates import load_templates, native_designs
-from .technology import TECH_PARAMS, Sg13g2Technology
+from .grids import LIBRARY, TECH_PARAMS, load_grids, native_designs, via_templates
 from .vias import VIAS
 
 __all__ = ["LAYERS", "PURPOSES", "LayerError", "gds_layer", "GRID_NM", "RULES", "OffGridError", "on_grid",
-           "LIBRARY", "load_grids", "load_templates", "native_designs", "VIAS", "layermap",
-           "TECH_PARAMS", "Sg13g2Technology"]
+           "LIBRARY", "load_grids", "via_templates", "native_designs", "VIAS", "layermap", "TECH_PARAMS"]
 
 
 def layermap():

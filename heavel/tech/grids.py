@@ -4,6 +4,7 @@ import laygo2.object.database
 import laygo2.object.grid
 
 from .rules import AREAS, RULES, on_grid
+from .vias import ROUTING_VIAS, via_design, via_template
 
 LIBRARY = "heavel_sg13g2"
 
@@ -156,17 +157,31 @@ GRIDS = {
     }
 }
 
+# templates are built in Python, so their section stays empty
+TECH_PARAMS = {"templates": {LIBRARY: {}}, "grids": GRIDS}
+
 
 def _mapping(values, dtype=int):
     return laygo2.object.grid.CircularMapping(elements=values, dtype=dtype)
 
 
+def via_templates():
+    """A template library holding the routing vias alone, which is all the grids need."""
+    library = laygo2.object.database.TemplateLibrary(name=LIBRARY)
+    for name in ROUTING_VIAS:
+        library.append(via_template(name, LIBRARY))
+    return library
+
+
+def native_designs():
+    """Layouts of the fixed cells that NativeInstanceTemplates refer to, by cell name."""
+    return {name: via_design(name, LIBRARY) for name in ROUTING_VIAS}
+
+
 def load_grids(templates=None):
     """The grid library; templates must hold the via templates named in the via maps."""
     if templates is None:
-        from .templates import load_templates
-
-        templates = load_templates()
+        templates = via_templates()
     library = laygo2.object.database.GridLibrary(name=LIBRARY)
     for name, spec in GRIDS[LIBRARY].items():
         vertical, horizontal = spec["vertical"], spec["horizontal"]

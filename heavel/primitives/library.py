@@ -1,12 +1,16 @@
-"""The setup as a laygo2 technology object, for code written against laygo2.object.technology."""
+"""The SG13G2 template library and its laygo2 technology object."""
 
 from laygo2.object.technology import BaseTechnology
 
-from .grids import GRIDS, LIBRARY
-from .templates import load_templates
+from ..tech import LIBRARY, TECH_PARAMS, via_templates
+from . import PRIMITIVES
 
-# templates are built in Python, so their section stays empty
-TECH_PARAMS = {"templates": {LIBRARY: {}}, "grids": GRIDS}
+
+def load_templates():
+    library = via_templates()
+    for template in PRIMITIVES.values():
+        library.append(template)
+    return library
 
 
 class Sg13g2Technology(BaseTechnology):

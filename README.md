@@ -31,7 +31,7 @@ that is never edited.
 | path | contents |
 |---|---|
 | `heavel/tech/` | SG13G2 layer map, design rules, laygo2 grids and vias |
-| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows |
+| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, and the template library with its laygo2 technology object |
 | `heavel/cells/` | bitcell and strap generators, size table |
 | `heavel/model.py` | the hand model of the bitcell |
 | `heavel/checks/` | our own checks |
