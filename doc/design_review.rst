@@ -3,12 +3,13 @@ Design review
 
 The document Design review of the release 0.1 architecture records nine findings against the
 plan, each a case in ordinary operation, at limits or against the CI budget in which the plan
-as first written would have failed. The plan (Heavel architecture) now carries every fix. The table below gives, for each finding, the
-test or run that shows the fix and whether it exists yet.
+as first written would have failed, and three more (R10 to R12) from its review of the changed
+plan (second turn). The plan (Heavel architecture) now carries every fix. The table below
+gives, for each finding, the test or run that shows the fix and whether it exists yet.
 
-At this point the project has its technology setup, primitives, hand model, and the bitcell
-and strap through sign-off (DRC, LVS, extraction and LEF). So only R1, R4 and R5 have
-anything built.
+At this point the project has its technology setup, primitives, hand model, the bitcell and
+strap through sign-off (DRC, LVS, extraction and LEF), and the hold, read and leakage benches
+on the extracted bitcell. So only R1, R4, R5 and R10 have anything built.
 
 Findings
 --------
@@ -132,6 +133,44 @@ Findings
        pattern run at ss is timed when the macro is first extracted.
      - That timing record, and the CI wall time in each closing note.
      - Not built yet, because the macro is not extracted yet.
+   * - R10
+     - The budget table summed to 104 CPU minutes against a cap of about 100, and left out
+       the 2 x 16 array-search test (3 to 30 CPU minutes) and the slower wlvm slice once it
+       carries a full row's word-line load (1.8 to 2.6 times). WLVM runs three times (row,
+       pull-up fault, correlation). The estimate is 132 to 186 CPU minutes, or 66 to 93
+       minutes on 2 cores.
+     - high
+     - Every CI item is entered with its measured time by the issue that adds it. The
+       array search leaves CI. The wlvm steps of one transition run one at a time with the
+       early end. Far cells of the row may be reduced to their access devices once the
+       word-line delay is shown within 5%. The threads of a deck run by signoff are
+       measured once.
+     - The CPU minutes in each closing note and the budget table (CI budget).
+     - The thread count is measured: a deck run by signoff uses one thread, because
+       signoff's start-up file sets num_threads=1 (two without it), in run
+       2026-12-23-ci-budget. The budget table holds the measured items of the hold, read,
+       leakage and mismatch rows.
+   * - R11
+     - The wlvm deck is a 17-cell slice and the WWTV, BWTV and WNM decks hold one cell, so at
+       one seed the cell under test draws different mismatch in each deck (draws follow
+       netlist order), and r would come out near 0 +/- 0.16 whatever the cell does.
+     - medium
+     - One run per seed measures all four figures on the same instance, with the static
+       stimuli behind series resistors switched by alter.
+     - A test that prints one mismatch parameter of the cell under test in each
+       measurement and requires them equal.
+     - Not built yet. The hold and read benches already take both halves of a butterfly
+       from one instance through resistors switched by alter.
+   * - R12
+     - The wlvm bench must write through WLEN, the NAND3 and the final stage, but the NAND3
+       belonged to the decoder of step 4 and to no signed-off cell. signoff would drop it
+       (an undefined subcircuit voids all 40 samples), or it would stay a schematic inside
+       a row judged after extraction.
+     - medium
+     - The row driver sram_wldriver is the NAND3 and the final inverter, pitch-matched to
+       the row and signed off with the wlvm bench. The predecoders come with the macro.
+     - signoff drc, lvs and pex of sram_wldriver, and the wlvm bench's cell list.
+     - Not built yet.
 
 Open cases from the second review
 ---------------------------------

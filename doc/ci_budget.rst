@@ -1,0 +1,57 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on a machine with 2 cores, so the whole run must stay under
+about 100 CPU minutes. Each item below is entered by the issue that adds it, with its
+measured CPU time and the run that measured it. Every ngspice run started by signoff uses
+one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 36
+
+   * - Item
+     - Runs
+     - CPU (min)
+     - Measured in
+   * - venv set-up, cell build
+     - 
+     - 0.5
+     - run 2026-12-23-ci-budget (the rest of the 2.1 CPU minutes of the whole run)
+   * - pytest (155 cases, 20 ngspice runs among them)
+     - 
+     - 0.34
+     - run 2026-12-23-ci-budget
+   * - drc of bitcell and strap
+     - 
+     - 0.18
+     - run 2026-12-23-ci-budget
+   * - lvs, pex, lef, rebuilt
+     - 
+     - 0.10
+     - run 2026-12-23-ci-budget
+   * - hold, 5 corners
+     - 5
+     - 0.05
+     - run 2026-12-23-ci-budget
+   * - read, 5 corners
+     - 5
+     - 0.05
+     - run 2026-12-23-ci-budget
+   * - leakage, tt
+     - 1
+     - 0.03
+     - run 2026-12-23-ci-budget
+   * - read SNM mismatch row, 40 samples at 5 corners
+     - 200
+     - 0.9
+     - run 2026-12-23-ci-budget
+   * - whole ``.ci/run``
+     - 
+     - 2.1
+     - run 2026-12-23-ci-budget (39 s of wall time on 8 cores)
+
+The plan's estimates for the parts not built yet (wlvm, correlation, pattern and the faults)
+are in the architecture's budget table. They add up to well over the cap, so each of them is
+entered here with its measured time when it lands, and the pattern row is timed on the
+extracted macro before its corners are added.
