@@ -104,3 +104,70 @@ meet.
 The generator was also run at six other size sets, from PD 0.25 to 0.45 um, PG 0.20 to 0.30 um
 and PU 0.15 to 0.20 um. Each came through signoff's drc, lvs and lef (run
 2026-12-23-size-sweep), so the sizes can move without new layout work.
+
+Noise margins and leakage
+-------------------------
+
+The hold and read benches force one storage node with a swept source and read the other,
+then the reverse. Both sweeps run on one instance, with the source reaching each node through
+a resistor that ``alter`` switches between 1 mOhm and 1 TOhm, so under mismatch both lobes
+of a butterfly belong to the same sample. ``heavel/butterfly.py`` rotates the two curves by
+45 degrees and takes, in each lobe, the largest gap in x + y at one x - y, whose half is the
+side of the largest square. A lobe counts only between the stable points. So a cell that has
+lost one of its states gets 0 for that lobe, never the size of the sliver beyond its
+remaining stable point.
+
+The extracted cell at 1.2 V and 27 C (run 2026-12-23-bitcell-benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hold SNM (mV)
+     - read SNM (mV)
+     - read SNM, worst of 40 samples (mV)
+     - read SNM, mean and sigma over 40 samples (mV)
+   * - tt
+     - 486
+     - 226
+     - 193
+     - 216, 12.1
+   * - ss
+     - 512
+     - 243
+     - 211
+     - 233, 11.8
+   * - ff
+     - 458
+     - 206
+     - 174
+     - 196, 12.3
+   * - sf
+     - 487
+     - 252
+     - 220
+     - 242, 12.1
+   * - fs
+     - 473
+     - 198
+     - 165
+     - 188, 12.0
+
+The rows ask for 300 mV in hold and 120 mV in read. Read is the tighter one, and fs (weak
+PMOS, strong NMOS) is its worst corner, because the strong access device lifts the low node
+the most. The mismatch row gates nothing and gives the tail for the datasheet. Note that its
+mean minus six sigma at fs is 115 mV, so a cell that far out would miss the read row. Each
+sample takes the lesser of its two lobes, so the spread is not normal and that figure is
+only a rough tail.
+
+Both lobes were compared at tt with Seevinck's noise-source bench, in which two DC sources in
+the broken loop of the schematic cell are raised until the cell flips (run 2026-12-23-seevinck,
+and ``tests/test_seevinck.py`` in every CI run). The two methods agree within 1.1 mV in read
+and hold, on the nominal cell and on one with the Q-side pull-down narrowed to 0.20 um.
+
+The cell leaks 18.5 pA at tt in either state, counted as the current that VDD, BL and BLB feed
+into a cell in hold (run 2026-12-23-leakage). That is within the 100 pA stretch row, which the
+specification holds at tt only. At ff the cell leaks 168 pA and at fs 41 pA. About a quarter
+of the figure is gate current of the on pull-down. The sum of the six devices, each simulated
+alone at its hold bias, matches the schematic cell within 1e-6, and the three off devices
+alone give 12.5 pA.

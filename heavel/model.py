@@ -13,6 +13,8 @@ from statistics import NormalDist
 
 import numpy as np
 
+from . import butterfly
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 KINDS = ("nmos", "pmos")
 DATA = Path(__file__).resolve().parent / "data"
@@ -271,17 +273,8 @@ def seevinck_read_snm(vdd, vt, r, q):
 
 def butterfly_snm(forward, backward, vdd, points=2001):
     """Smaller lobe of the butterfly of QB = forward(Q) and Q = backward(QB)."""
-    t = np.linspace(0.0, vdd, points)
-    qb = forward(t)
-    q = backward(t)
-    d_forward, s_forward = t - qb, t + qb
-    d_backward, s_backward = q - t, q + t
-    order = np.argsort(d_backward)
-    low = max(d_forward.min(), d_backward.min())
-    high = min(d_forward.max(), d_backward.max())
-    d = np.linspace(low, high, 4 * points)
-    gap = np.interp(d, d_forward, s_forward) - np.interp(d, d_backward[order], s_backward[order])
-    return 0.5 * min(gap.max(), -gap.min())
+    swept = np.linspace(0.0, vdd, points)
+    return butterfly.snm(swept, forward(swept), swept, backward(swept), vdd)
 
 
 def worst_of_samples(samples):
