@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 import pytest
+import simulator
 
 from heavel import leakage, model, wrdata
 from heavel.cells import sizes
@@ -16,7 +17,6 @@ POST = ROOT / "benches" / "leakage.py"
 BENCH = ROOT / "benches" / "leakage.sp"
 SCHEMATIC = ROOT / "build" / "spice" / "sram_bitcell.spice"
 CORNER = "tt"
-KIT = "ihp-sg13g2"
 
 
 def place(case, folder):
@@ -86,47 +86,15 @@ OFF = ("pd1", "pu0", "pg0")
 REST = ("pd0", "pu1", "pg1")
 
 
-def printed(stdout, name):
-    for line in stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == name and words[1] == "=":
-            return float(words[2])
-    pytest.fail(f"ngspice printed no {name}:\n{stdout[-2000:]}")
-
-
-def ngspice(folder, deck, commands):
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "run.sp").write_text("\n".join([
-        f"{deck} control", ".control", "set num_threads=1", f"source {deck}", *commands,
-        "quit", ".endc", ".end", ""]))
-    result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=KIT), timeout=120)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return result.stdout
-
-
-def kit_folder(folder):
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"no {spiceinit}")
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
-    return folder
-
-
 def device_currents(folder):
     template = string.Template((CASES / "off_devices.cir").read_text())
     cell = sizes.BITCELL
     (folder / "off_devices.cir").write_text(template.substitute(
-        PDK_ROOT=os.environ["PDK_ROOT"], corner=CORNER, vdd=model.VDD,
+        models=simulator.models(), corner=CORNER, vdd=model.VDD,
         wpd=cell["pd"], wpg=cell["pg"], wpu=cell["pu"]))
-    stdout = ngspice(folder, "off_devices.cir", [
+    stdout = simulator.run(folder, "off_devices.cir", [
         "op", *(f"let {name} = -i(v{name})" for name in OFF + REST), "print " + " ".join(OFF + REST)])
-    return {name: printed(stdout, name) * 1e12 for name in OFF + REST}
+    return {name: simulator.printed(stdout, name) * 1e12 for name in OFF + REST}
 
 
 def bench_on_schematic(folder):
@@ -135,10 +103,10 @@ def bench_on_schematic(folder):
     lines = BENCH.read_text().splitlines()
     (folder / "bench.cir").write_text("\n".join([
         "leakage bench on the schematic bitcell",
-        f".lib {os.environ['PDK_ROOT']}/{KIT}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{CORNER}",
+        f".lib {simulator.models()} mos_{CORNER}",
         ".temp 27", f".param vdd={model.VDD}", f".include {SCHEMATIC}",
         *(line for line in lines[1:] if line.strip().lower() != ".end"), ".end", ""]))
-    ngspice(folder, "bench.cir", [])
+    simulator.run(folder, "bench.cir")
     return leakage.read(folder)
 
 
@@ -149,8 +117,8 @@ def simulated(tmp_path_factory):
 
     def get():
         if not figures:
-            figures["parts"] = device_currents(kit_folder(tmp_path_factory.mktemp("devices")))
-            figures["cell"] = bench_on_schematic(kit_folder(tmp_path_factory.mktemp("bench")))
+            figures["parts"] = device_currents(tmp_path_factory.mktemp("devices"))
+            figures["cell"] = bench_on_schematic(tmp_path_factory.mktemp("bench"))
         return figures
 
     return get

@@ -1,54 +1,28 @@
 import math
-import os
 import shutil
 import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+import simulator
 
 from heavel import model
 from heavel.cells import sizes
 
 CASES = Path(__file__).parent / "cases" / "model"
 CORNER = "tt"
-KIT = "ihp-sg13g2"
-
-
-def printed(stdout, name):
-    for line in stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0].lower() == name and words[1] == "=":
-            return float(words[2])
-    pytest.fail(f"ngspice printed no {name}:\n{stdout[-2000:]}")
 
 
 # ngspice comparison point
 
 def run_comparison(folder):
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        pytest.fail(f"no {spiceinit}")
-
-    shutil.copyfile(spiceinit, folder / ".spiceinit")
     template = string.Template((CASES / "comparison.cir").read_text())
     cell = sizes.BITCELL
     (folder / "comparison.cir").write_text(template.substitute(
         corner=CORNER, vdd=model.VDD, wpd=cell["pd"], wpg=cell["pg"], wpu=cell["pu"]))
-    (folder / "run.sp").write_text("\n".join([
-        "comparison control", ".control", "set num_threads=1", "source comparison.cir",
-        "op", "print v(q) v(m)", "quit", ".endc", ".end", ""]))
-    result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=KIT), timeout=120)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice failed:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
-    return {"read_disturb": printed(result.stdout, "v(q)"), "trip_point": printed(result.stdout, "v(m)")}
+    stdout = simulator.run(folder, "comparison.cir", ["op", "print v(q) v(m)"])
+    return {"read_disturb": simulator.printed(stdout, "v(q)"), "trip_point": simulator.printed(stdout, "v(m)")}
 
 
 @pytest.fixture(scope="module")

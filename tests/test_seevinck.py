@@ -1,18 +1,15 @@
-import os
-import shutil
 import string
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+import simulator
 
 from heavel import butterfly, model, wrdata
 from heavel.cells import bitcell, sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "butterfly"
-KIT = "ihp-sg13g2"
 CORNER = "tt"
 VDD = model.VDD
 WORD_LINE = {"read": VDD, "hold": 0.0}
@@ -27,31 +24,10 @@ BUTTERFLY_POINTS = 401  # dc vsweep 0 1 0.0025 in benches/butterfly.inc
 TOLERANCE = 0.003
 
 
-def kit():
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
-    if not os.environ.get("PDK_ROOT"):
-        pytest.fail("PDK_ROOT is not set")
-    folder = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech" / "ngspice"
-    for path in (folder / ".spiceinit", folder / "models" / "cornerMOSlv.lib"):
-        if not path.is_file():
-            pytest.fail(f"no {path}")
-    return executable, folder
-
-
 def run(folder, name, fields):
-    executable, spice = kit()
-    shutil.copyfile(spice / ".spiceinit", folder / ".spiceinit")
     template = string.Template((CASES / name).read_text())
-    (folder / name).write_text(template.substitute(
-        fields, models=spice / "models" / "cornerMOSlv.lib", corner=CORNER, vdd=VDD))
-    (folder / "run.sp").write_text("\n".join([
-        f"{name} control", ".control", "set num_threads=1", f"source {name}", "quit", ".endc", ".end", ""]))
-    result = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK=KIT), timeout=120)
-    if result.returncode != 0:
-        pytest.fail(f"ngspice failed on {folder / name}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    (folder / name).write_text(template.substitute(fields, models=simulator.models(), corner=CORNER, vdd=VDD))
+    simulator.run(folder, name)
 
 
 # noise-source bench

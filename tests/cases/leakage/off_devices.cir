@@ -1,8 +1,8 @@
 sram_bitcell devices alone at their hold bias with Q = 0
-* template fields PDK_ROOT, corner, vdd and the widths wpd, wpg, wpu (um)
+* template fields models (the path of cornerMOSlv.lib), corner, vdd and the widths wpd, wpg, wpu (um)
 * Every terminal that sits at VDD in the cell is tied to the device's own source, so that
 * source carries the device's whole draw from the supply and bit lines.
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_${corner}
+.lib ${models} mos_${corner}
 .temp 27
 .param vdd=${vdd}
 
