@@ -18,7 +18,7 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
      - 
      - 0.5
      - run 2026-12-23-ci-budget (the rest of the 2.1 CPU minutes of the whole run)
-   * - pytest (about 160 cases, 21 ngspice runs among them)
+   * - pytest (163 cases, 15 ngspice runs among them)
      - 
      - 0.34
      - run 2026-12-23-ci-budget
