@@ -48,8 +48,8 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
      - run 2026-12-23-ci-budget
    * - whole ``.ci/run``
      - 
-     - 2.1
-     - run 2026-12-23-ci-budget (39 s of wall time on 8 cores)
+     - 1.7
+     - run 2026-12-23-ci-budget (34 s of wall time on 8 cores, 64 s on 2)
 
 The plan's estimates for the parts not built yet (wlvm, correlation, pattern and the faults)
 are in the architecture's budget table. They add up to well over the cap, so each of them is

@@ -39,3 +39,8 @@ Measured on this 8-core machine in the same clone, each part alone with `/usr/bi
 
 The whole `.ci/run` of commit 4720d69 in a clean clone, with an empty HOME, took 39 s of
 wall time and 128 s of CPU time (2.1 CPU minutes), including the virtual environment's set-up.
+
+After the tests were given one shared ngspice runner, the whole `.ci/run` of commit 1ee9aa1 in a
+clean clone with an empty HOME took 34 s of wall time and 103 s of CPU time (1.7 CPU
+minutes) on 8 cores. Under `taskset -c 0,1` (2 cores) the same run took 64 s of wall time,
+40 s of it in the spec item.
