@@ -26,7 +26,7 @@ def place(case, folder):
 
 def post(folder):
     return subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), timeout=60)
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2"), timeout=60)
 
 
 # figures from a table
@@ -58,7 +58,7 @@ def test_post_script_fails_on_a_bad_table(tmp_path, case):
 def test_post_script_fails_without_table_or_folder(tmp_path):
     assert post(tmp_path).returncode != 0
     result = subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True, timeout=60,
-                            env={name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"})
+                            env={name: value for name, value in os.environ.items() if name != "SIGNOFF_DIR"} | {"SIGNOFF_VDD": "1.2"})
     assert result.returncode != 0 and "SIGNOFF_DIR" in result.stderr
 
 
