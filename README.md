@@ -34,10 +34,13 @@ that is never edited.
 | `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, and the template library with its laygo2 technology object |
 | `heavel/cells/` | bitcell and strap generators, size table |
 | `heavel/model.py` | the hand model of the bitcell |
+| `heavel/butterfly.py`, `heavel/leakage.py`, `heavel/mismatch.py` | noise margins from butterflies, the leakage figure, the spread of mismatch rows |
+| `heavel/wrdata.py`, `heavel/post.py` | reading ngspice tables and the frame of the benches' post scripts |
+| `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells; `benches/planning/` holds the earlier schematic decks |
 | `heavel/checks/` | our own checks |
 | `heavel/views/` | LEF writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `lef/` | committed LEF views, compared with the rebuilt ones in sign-off |
 | `doc/` | design notes and the design review table |
 | `runs/` | short summaries of studies, named by run |
-| `tests/` | pytest; `tests/cases/` holds our own test inputs |
+| `tests/` | pytest; `tests/cases/` holds our own test inputs, `tests/simulator.py` runs ngspice with the kit |
