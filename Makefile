@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/sram16x16.toml
 
-.PHONY: all cells test pytest signoff pending clean
+.PHONY: all cells extracted test pytest signoff pending clean
 
 all: cells
 
@@ -17,8 +17,12 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PY) -m heavel.cells.build $(BUILD)
 
+# the slice tests simulate the extracted cells
+extracted: cells
+	signoff extract $(CONFIG) sram_bitcell sram_column
+
 # signoff exits 0 on PASS and OPEN, so an open item fails nothing here but stays in pending
-test: pytest cells
+test: extracted pytest
 	@signoff run $(CONFIG); verdict=$$?; $(MAKE) --no-print-directory pending; exit $$verdict
 
 pytest: $(VENV)/installed

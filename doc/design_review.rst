@@ -8,8 +8,9 @@ plan (second turn). The plan (Heavel architecture) now carries every fix. The ta
 gives, for each finding, the test or run that shows the fix and whether it exists yet.
 
 At this point the project has its technology setup, primitives, hand model, the bitcell and
-strap through sign-off (DRC, LVS, extraction and LEF), and the hold, read and leakage benches
-on the extracted bitcell. So only R1, R4, R5 and R10 have anything built.
+strap through sign-off (DRC, LVS, extraction and LEF), the hold, read and leakage benches
+on the extracted bitcell, and the column slice with its bench. So only R1, R2, R4, R5 and R10
+have anything built.
 
 Findings
 --------
@@ -52,7 +53,11 @@ Findings
        to WLEN.
      - The pattern bench, which reads row 0 right after writing row 15 with the opposite
        data, and a column-slice test of a read that follows a write of the other value.
-     - Not built yet.
+     - The column slice gates its write stack with WLEN. The slice bench reads row 0 right
+       after row 15 was written with the opposite data, with WE and D still at row 15's
+       values through the precharge, and reads it right at 1.08 V at all five corners on
+       the extracted cells (run 2026-12-24-column-slice). The pattern bench is not built
+       yet.
    * - R3
      - Dummy rows share the bit-line contacts of rows 0 and 15, and a dummy column
        continues the word line. Tying a dummy row's BL and BLB to VDD would tie every

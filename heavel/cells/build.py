@@ -4,9 +4,9 @@ import sys
 from pathlib import Path
 
 from .. import model
-from ..export import write_gds
+from ..export import save, write_gds
 from ..views import lef
-from . import bitcell, strap
+from . import bitcell, column, strap
 
 
 def cells():
@@ -26,6 +26,12 @@ def build(folder):
         (folder / "spice" / f"{name}.spice").write_text(f"* {name}, written by heavel.cells.build from heavel/cells/sizes.py\n" + cell.netlist())
         body = lef.macro(name, cell.width, cell.height, cell.ports, lef.obstructions(drawing, cell.ports), bitcell.SITE)
         (folder / "lef" / f"{name}.lef").write_text(lef.library(body))
+    slice_ = column.Column(first)
+    save(slice_.layout(), folder / "gds" / f"{column.NAME}.gds")
+    (folder / "spice" / f"{column.NAME}.spice").write_text(
+        f"* {column.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + slice_.netlist())
+    (folder / "lef" / f"{column.NAME}.lef").write_text(lef.library(lef.macro(
+        column.NAME, slice_.width, slice_.height, slice_.ports, slice_.obstructions(), directions=column.DIRECTIONS)))
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

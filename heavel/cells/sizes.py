@@ -8,3 +8,22 @@ BITCELL = {
     "pg": 0.25,
     "pu": 0.15,
 }
+
+# column slice, width of one finger; the multi-finger devices are listed in heavel/cells/column.py
+COLUMN = {
+    "precharge": 0.60,
+    "write": 0.80,
+    "data_n": 0.30,
+    "data_p": 0.45,
+    "read_n": 0.30,
+    "read_p": 0.98,
+    "enable_p": 0.45,
+    "pass_n": 0.60,
+    "pass_p": 0.60,
+    "latch_n": 0.50,
+    "latch_p": 0.80,
+    "hold_n": 0.30,
+    "hold_p": 0.30,
+    "out_n": 0.50,
+    "out_p": 0.80,
+}

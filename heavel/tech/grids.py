@@ -54,6 +54,7 @@ PSD_OVERHANG = RULES["pSD.c"] - (HALF_PITCH - DIFFUSION_END)
 M2_WIDTH = RULES["M2.a"]
 M2_PITCH = RULES["M2.a"] + RULES["M2.b"]
 M3_WIDTH = RULES["M3.a"]
+M3_PITCH = RULES["M3.a"] + RULES["M3.b"]
 VIA1_REACH = RULES["V1.a"] // 2 + RULES["V1.c1"]
 M2_REACH = RULES["V1.a"] // 2 + RULES["M2.c1"]
 VIA2_REACH = RULES["V2.a"] // 2 + RULES["M3.c1"]
@@ -140,8 +141,8 @@ def _metal12(tracks, height, bars):
                     "Metal2", tracks, height, vias)
 
 
-def _metal23(tracks, height):
-    return _routing("Metal3", M3_WIDTH, VIA2_REACH, (0,), GATE_PITCH,
+def _metal23(tracks, height, pitch=GATE_PITCH):
+    return _routing("Metal3", M3_WIDTH, VIA2_REACH, (0,), pitch,
                     "Metal2", tracks, height, ["via_m2_m3"] * len(tracks))
 
 
@@ -154,6 +155,8 @@ GRIDS = {
         "routing_12_cmos": _metal12(CMOS_TRACKS, CMOS_HEIGHT, CMOS_BAR_TRACKS),
         "routing_23_mos": _metal23(MOS_TRACKS, MOS_HEIGHT),
         "routing_23_cmos": _metal23(CMOS_TRACKS, CMOS_HEIGHT),
+        # Metal3 on its minimum pitch, for cells whose vertical wires need not meet the gate columns
+        "routing_23_cmos_dense": _metal23(CMOS_TRACKS, CMOS_HEIGHT, M3_PITCH),
     }
 }
 
@@ -178,14 +181,20 @@ def native_designs():
     return {name: via_design(name, LIBRARY) for name in ROUTING_VIAS}
 
 
-def load_grids(templates=None):
-    """The grid library; templates must hold the via templates named in the via maps."""
+def load_grids(templates=None, x_offset=0):
+    """The grid library; templates must hold the via templates named in the via maps.
+
+    x_offset moves every vertical grid line right, for a cell whose outline is wider than its
+    columns (the column slice centres its gate-pitch columns in the bitcell's width).
+    """
     if templates is None:
         templates = via_templates()
+    x_offset = on_grid(x_offset, "grid x offset")
     library = laygo2.object.database.GridLibrary(name=LIBRARY)
     for name, spec in GRIDS[LIBRARY].items():
         vertical, horizontal = spec["vertical"], spec["horizontal"]
-        vgrid = laygo2.object.grid.OneDimGrid(name=name + "_v", scope=vertical["scope"], elements=vertical["elements"])
+        elements = [element + x_offset for element in vertical["elements"]]
+        vgrid = laygo2.object.grid.OneDimGrid(name=name + "_v", scope=vertical["scope"], elements=elements)
         hgrid = laygo2.object.grid.OneDimGrid(name=name + "_h", scope=horizontal["scope"], elements=horizontal["elements"])
         if spec["type"] == "placement":
             library.append(laygo2.object.grid.PlacementGrid(name=name, vgrid=vgrid, hgrid=hgrid))

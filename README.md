@@ -11,7 +11,7 @@ written from the same size table (`heavel/cells/sizes.py`).
 ## Use
 
     make        # builds every layout, schematic and LEF into build/ and prints the bitcell's figures
-    make test   # runs the tests, then the whole sign-off, then prints the open items
+    make test   # extracts the cells, runs the tests, then the whole sign-off, then prints the open items
 
 `make` sets up a virtual environment in `.venv` with laygo2, klayout, numpy, matplotlib and
 pytest. The machine must have ngspice, Magic, Netgen, KLayout, the IHP SG13G2 kit under
@@ -32,9 +32,10 @@ that is never edited.
 |---|---|
 | `heavel/tech/` | SG13G2 layer map, design rules, laygo2 grids and vias |
 | `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, and the template library with its laygo2 technology object |
-| `heavel/cells/` | bitcell and strap generators, size table |
+| `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, size table |
 | `heavel/model.py` | the hand model of the bitcell |
 | `heavel/butterfly.py`, `heavel/leakage.py`, `heavel/mismatch.py` | noise margins from butterflies, the leakage figure, the spread of mismatch rows |
+| `heavel/slice.py` | write, read and bit-line times and wrong bits from the column-slice bench |
 | `heavel/wrdata.py`, `heavel/post.py` | reading ngspice tables and the frame of the benches' post scripts |
 | `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells; `benches/planning/` holds the earlier schematic decks |
 | `heavel/checks/` | our own checks |
