@@ -275,7 +275,10 @@ Where the cases are kept
      - A write at the rated pulse on the column slice with a full row's WL load, at sf and
        1.08 V over the 40 fixed-seed samples, with its write time set against the read time
        at ss.
-     - Not built yet.
+     - The inputs are measured on the column slice with ideal word lines (run
+       2026-12-24-column-timing, 40 samples each): the read is worst at ss (1190 ps) and the
+       write is also worst at ss (218.5 ps, 204.2 ps at sf). The read sets the pulse. The
+       full row's WL load and the datasheet are not built yet.
    * - WLVM bench pulse and load
      - heavel:bench:wlvm
      - The wlvm bench at SF on the 40 fixed seeds, once with one cell and a 5 ns pulse and
@@ -286,4 +289,9 @@ Where the cases are kept
      - A column-slice transient at 1.08 V that writes 1, precharges for a PRE_B low width
        stepped down, and reads a cell storing 0 on the same bit lines, and a read of 1 with
        PRE_B falling together with WLEN.
-     - Not built yet.
+     - Characterised on the column slice at the five corners (run
+       2026-12-24-column-timing). The PRE_B low width after a full write must be at least
+       290 ps (ss), and below it the read of 0 after a write of 1 fails first, as this case
+       expects. WLEN fall to PRE_B fall must be at least -320 ps (ss) with PRE_B low for
+       550 ps. PRE_B rise to WLEN rise showed no limit down to -540 ps with the 1.6 ns WLEN
+       pulse. The Liberty view and datasheet are not written yet.

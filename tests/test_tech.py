@@ -237,3 +237,17 @@ def test_importing_tech_leaves_the_primitives_unloaded():
     loaded = result.stdout.split()
     assert "heavel.tech" in loaded
     assert not [module for module in loaded if is_above_tech(module)]
+
+
+def test_grid_offset_moves_vertical_lines_only():
+    plain, moved = heavel.tech.load_grids(), heavel.tech.load_grids(x_offset=115)
+    for name in ("routing_12_cmos", "routing_23_cmos_dense", "placement_basic"):
+        assert moved[name].vgrid[3][0] - plain[name].vgrid[3][0] == 115
+        assert moved[name].hgrid[5][0] == plain[name].hgrid[5][0]
+    with pytest.raises(heavel.tech.OffGridError):
+        heavel.tech.load_grids(x_offset=113)
+
+
+def test_dense_metal3_is_on_its_minimum_pitch():
+    dense = heavel.tech.load_grids()["routing_23_cmos_dense"]
+    assert dense.vgrid[1][0] - dense.vgrid[0][0] == heavel.tech.RULES["M3.a"] + heavel.tech.RULES["M3.b"]
