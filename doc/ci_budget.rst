@@ -46,10 +46,26 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
      - 200
      - 0.9
      - run 2026-12-23-ci-budget
+   * - pytest, added with the column slice (test_slice with 3 ngspice runs, test_column, test_templates)
+     - 
+     - 0.6
+     - run 2026-12-24-column-slice (246 cases in 56 s in all)
+   * - extraction for the tests (``make extracted``)
+     - 
+     - 0.08
+     - run 2026-12-24-column-slice
+   * - drc, lvs, pex, lef of the column slice
+     - 
+     - 0.05
+     - run 2026-12-24-column-slice (0.32 for all three cells)
+   * - slice, 5 corners at 1.08 V
+     - 5
+     - 0.7
+     - run 2026-12-24-column-slice (42 CPU s)
    * - whole ``.ci/run``
      - 
-     - 1.7
-     - run 2026-12-23-ci-budget (34 s of wall time on 8 cores, 64 s on 2)
+     - 4.0
+     - run 2026-12-24-column-slice (101 s of wall time on 8 cores, WALL2 on 2)
 
 The plan's estimates for the parts not built yet (wlvm, correlation, pattern and the faults)
 are in the architecture's budget table. They add up to well over the cap, so each of them is

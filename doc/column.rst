@@ -210,3 +210,14 @@ The read time is long: near 1.1 ns at ss. BLB is a 20 fF line (8 fF of it the ce
 wiring) discharged by a 31 uA cell current, so it takes about 0.3 ns to reach the trip point,
 and the read inverter then waits for BLB to fall well below the trip point before it can
 drive R and the latch node. The test of the hand estimate checks this split at ss.
+
+Two weaknesses are known. The write stack shares its node T between the two bit lines, so
+while D is high the data device hangs T on BLB. That adds about 7 fF to BLB in a read (21.0
+against 27.9 fF at ss, in run 2026-12-24-column-timing), and the slice bench, which keeps D at
+row 15's value through the reads, includes it in its read times. T's wiring also couples BL
+into BLB by about 1.3 fF. A stack with the WE device next to each bit line would take both
+off the bit lines in a read, but its six devices and four more nets did not route on this
+floorplan with the planner as it is. Second, the rails of the three stacks are separate
+pieces joined only by the level above, so the slice's supply is only whole inside an array
+row whose ends tie the rails together.
+

@@ -183,3 +183,54 @@ at tt took 9.7 s wall for 10.3 s of CPU, including the post script. A slice run 
 - Other supplies and temperatures, including the crossings of the ranges.
 - The real WLEN-to-WL path of the row driver, and an "rc" extraction of the bit lines.
 - `setup_ps` below -540 ps, where the order of the phases changes.
+
+## Hand check of the precharge width
+
+We checked the 290 ps at ss against the charge that the precharge devices have to move in the
+failing cycle. After the write of 1 in cycle 2, BLB starts at VSS and BL at 0.68 V, because row 3
+pulled BL down before it flipped. While PRE_B is low, BLB is charged by its own precharge device
+and through the equalizer from BL. The width needed to bring it to the read inverter's trip
+point is then about
+
+```
+t = t_edge + C_BLB * V_trip / I_pre
+```
+
+The numbers are from the extracted cells at ss, 1.08 V and 27 C, in the state of cycle 3 (D high,
+WE low, every word line low). The scratch decks are in `build/helper-precharge/`.
+
+| quantity | value | how it was found |
+|---|---|---|
+| V_trip | 0.590 V | DC sweep of BLB, R at VDD/2 |
+| C_BLB, 0 to 0.59 V | 27.9 fF | charge drawn by a slow BLB ramp with PRE_B high |
+| I_pre | 94 uA | DC with PRE_B low and BL held at 0.9 V, averaged as 1/I over BLB from 0 to 0.59 V |
+| t_edge | 25 ps | half of the 50 ps PRE_B edge, before the devices reach full drive |
+
+With D low, C_BLB is 21.0 fF, which matches the slice bench's hand estimate. The other 6.9 fF
+is the write driver's node T, which follows BLB through the data device while D is high. BL sits
+near 0.9 V for most of the charge. Holding it at VDD gives 132 uA, and BLB's own device alone
+(BL at the level of BLB) gives 66 uA.
+
+This gives t = 16.5 fC / 94 uA + 25 ps = 200 ps, or 150 to 275 ps between the two bounds of
+I_pre. As a second check we simulated the column and its 18 cells with only PRE_B switching,
+BLB starting at VSS and BL at 0.68 V. BLB reaches 0.59 V 203 ps after PRE_B's 50 % point (173 ps
+with BL starting at VDD). In the study deck itself it takes 225 ps, for every width we looked at
+between 270 and 550 ps.
+
+The figure of 290 ps is 1.45 times the hand estimate, so the two agree within the factor of 2
+that this check is meant to catch. The rest of the width is needed by the read, not by the
+precharge:
+
+- At 290 ps, BLB is at 0.78 V once PRE_B is high. During the read of row 4 it falls to 0.64 V,
+  following BL as the cell discharges it. BL couples into BLB through node T and the bit-line
+  wiring (1.3 and 0.8 fF). With BLB floating at 0.78 V and BL driven down as in the read, BLB
+  fell by 0.11 V with D high and by 0.05 V with D low. The deck keeps D high after the write of
+  1, which is the worse case.
+- With BLB only about 0.05 V above its trip point, the 0.3 um NMOS of the read inverter pulls R
+  and the latch node X down slowly. At 290 ps, Q flips 1.1 ns after WLEN rises. At 280 ps, BLB
+  is at 0.61 V shortly before WLEN falls, X stays near 0.49 V and Q keeps the 1 of the write.
+
+Taking V = 0.77 V, the level of BLB at PRE_B's rise at 290 ps, in place of V_trip (27.1 fF,
+88 uA) gives 262 ps, within 10 % of the figure. The minimum width is therefore the time to charge
+BLB to about 0.18 V above the trip point, and it will change with anything that changes how hard
+the read pulls on BLB.
