@@ -65,7 +65,7 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
    * - whole ``.ci/run``
      - 
      - 4.0
-     - run 2026-12-24-column-slice (101 s of wall time on 8 cores, WALL2 on 2)
+     - run 2026-12-24-column-slice (101 s of wall time on 8 cores, 175 s and 4.2 CPU minutes on 2)
 
 The plan's estimates for the parts not built yet (wlvm, correlation, pattern and the faults)
 are in the architecture's budget table. They add up to well over the cap, so each of them is

@@ -54,6 +54,15 @@ into the inverter alone (scratch runs at ss) showed that doubling its PMOS, a we
 NMOS at all moves that by under 30 ps, and quartering its load by about 50 ps. Both parts follow
 from the slow bit line.
 
+## CI cost
+
+A clean clone's `.ci/run` (246 pytest cases at the time, then the whole sign-off) took 101 s of
+wall time and 4.0 CPU minutes on 8 cores, and 175 s and 4.2 CPU minutes under
+`taskset -c 0,1`. The run of the last landing took 64 s on 2 cores and 1.7 CPU minutes. Of the
+increase, the slice bench at five corners is 0.7 CPU minutes, the new tests 0.6 (the three
+ngspice runs of the hand estimate among them), `make extracted` 0.08, and the column's
+drc, lvs, pex and lef 0.05. The rest was not split out.
+
 ## Not run
 
 Mismatch at tt, ff and fs. Other supplies and temperatures. The row driver, whose place the
