@@ -75,7 +75,7 @@ def test_only_port_labels_in_the_top_cell(drawn):
     assert names == set(column.PORTS)
 
 
-def test_lef_size_is_the_outline(slice_, tmp_path):
+def test_lef_size_is_the_outline(slice_):
     from heavel.views import lef
 
     text = lef.macro(column.NAME, slice_.width, slice_.height, slice_.ports, slice_.obstructions())
