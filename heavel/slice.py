@@ -185,13 +185,18 @@ def write_times(waves, cycles):
     return times
 
 
+def held(time, out, start, stop, bit, vdd, cycle):
+    """True when Q (out) stays on the side of bit from start to stop; Q exactly at VDD/2 counts as 0."""
+    window = _between(time, start, stop)
+    if np.count_nonzero(window) < 2:
+        raise SliceError(f"no samples of Q after WLEN falls in cycle {cycle}")
+    kept = out[window]
+    return bool(np.all(kept > vdd / 2)) if bit else bool(np.all(kept <= vdd / 2))
+
+
 def sample(waves, cycle, vdd):
     """True when Q stays on the side of the cycle's bit from WLEN falling to the next WLEN rising."""
-    window = _between(waves.time, cycle.wlen_fall, cycle.end)
-    if np.count_nonzero(window) < 2:
-        raise SliceError(f"no samples of Q after WLEN falls in cycle {cycle.index}")
-    held = waves.out[window]
-    return bool(np.all(held > vdd / 2)) if cycle.bit else bool(np.all(held <= vdd / 2))
+    return held(waves.time, waves.out, cycle.wlen_fall, cycle.end, cycle.bit, vdd, cycle.index)
 
 
 def reads(waves, cycles, vdd):

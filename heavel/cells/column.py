@@ -5,8 +5,19 @@ and each pair of neighbouring strips is one finger. The layout and the schematic
 written from that table, so a finger can't be in one and not in the other.
 """
 
+import itertools
 from dataclasses import dataclass
 
+import laygo2.object
+import laygo2.object.database
+
+from ..export import laygo2_layout
+from ..primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP
+from ..primitives.library import load_templates
+from ..tech import LIBRARY, gds_layer, load_grids
+from ..tech.grids import (
+    CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, MOS_HEIGHT, RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL,
+)
 from . import sizes
 
 NAME = "sram_column"
@@ -74,7 +85,9 @@ def netlist(size=None):
 # bitcell row above, whose VSS diffusion reaches across the edge
 COLUMNS = 7
 STACKS = 3
-BAND = 900
+BAND = TAP_HEIGHT
+# placement rows of one CMOS stack: ptap, NMOS, PMOS mirrored, ntap
+STACK_ROWS = CMOS_HEIGHT // TAP_HEIGHT
 STACK_TRACKS = 8
 TOP_ROW = f"n{STACKS}"
 
@@ -258,8 +271,6 @@ def candidates(net, choices, frame):
 
 def route_all(frame, rows=ROWS):
     """A route for every net, taken in ORDER, each the cheapest that fits the nets before it."""
-    import itertools
-
     plan = Plan(frame)
     found = terminals(rows)
     nets = [net for net in ORDER if any(terminal.net == net for terminal in found)]
@@ -280,8 +291,6 @@ class Frame:
     """Grid coordinates of the slice in nm: the gate-pitch columns centred in the bitcell's width."""
 
     def __init__(self, cell):
-        from ..tech.grids import CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, TAP_HEIGHT, MOS_HEIGHT
-
         self.cell = cell
         self.width = cell.width
         self.offset = (self.width - COLUMNS * GATE_PITCH) // 2
@@ -328,13 +337,6 @@ class Column:
         return netlist(self.size)
 
     def design(self):
-        import laygo2.object
-        import laygo2.object.database
-
-        from ..primitives import DUMMY_POLY, NMOS, NTAP, PTAP, PMOS
-        from ..primitives.library import load_templates
-        from ..tech import LIBRARY, load_grids
-
         frame = self.frame
         templates = load_templates()
         grids = load_grids(templates, frame.offset)
@@ -353,27 +355,27 @@ class Column:
         # tap rows and their rails, carried out to the outline
         rails = []
         for stack in range(STACKS):
-            rails += [(PTAP, 6 * stack, "VSS"), (NTAP, 6 * stack + 5, "VDD")]
-        rails.append((PTAP, 6 * STACKS, "VSS"))
+            rails += [(PTAP, STACK_ROWS * stack, "VSS"), (NTAP, STACK_ROWS * stack + 5, "VDD")]
+        rails.append((PTAP, STACK_ROWS * STACKS, "VSS"))
         for template, n, net in rails:
             design.place(template.generate(name=f"tap_{n}", params={"columns": COLUMNS}), placement, [0, n])
-            centre = n * 900 + 450
-            rect("Metal1", 0, centre - 150, self.width, centre + 150, net)
+            centre = n * TAP_HEIGHT + TRACK_RAIL
+            rect("Metal1", 0, centre - RAIL_WIDTH // 2, self.width, centre + RAIL_WIDTH // 2, net)
 
         # p+ implant carried out to the outline, so that it merges with the neighbouring slice's
         # instead of leaving a gap under pSD.b
         for template, n, net in rails:
             if template is PTAP:
-                rect("pSD", 0, n * 900, self.width, n * 900 + 900)
+                rect("pSD", 0, n * TAP_HEIGHT, self.width, (n + 1) * TAP_HEIGHT)
         for stack in range(STACKS):
-            rect("pSD", 0, (6 * stack + 3) * 900, self.width, (6 * stack + 5) * 900)
+            rect("pSD", 0, (STACK_ROWS * stack + 3) * TAP_HEIGHT, self.width, (STACK_ROWS * stack + 5) * TAP_HEIGHT)
 
         # MOS rows, and dummy poly carrying the n-well over the gaps of PMOS rows
         taken = {}
         for row in ROWS:
             template = NMOS if row.kind == "nmos" else PMOS
             stack = int(row.row[1:])
-            n = 6 * stack + (1 if row.kind == "nmos" else 5)
+            n = STACK_ROWS * stack + (1 if row.kind == "nmos" else 5)
             params = {"nf": len(row.strips) - 1, "w": round(self.size[row.size] * 1000)}
             design.place(template.generate(name=row.name, params=params, transform="R0" if row.kind == "nmos" else "MX"),
                          placement, [row.column, n])
@@ -383,7 +385,7 @@ class Column:
                 continue
             for column in sorted(set(range(COLUMNS)) - columns):
                 design.place(DUMMY_POLY.generate(name=f"dummy_{name}_{column}", params={"columns": 1, "nwell": True},
-                                                 transform="MX"), placement, [column, 6 * int(name[1:]) + 5])
+                                                 transform="MX"), placement, [column, STACK_ROWS * int(name[1:]) + 5])
 
         # sources on the rails, facing gates joined
         for row in ROWS:
@@ -431,9 +433,6 @@ class Column:
 
     def layout(self):
         """A klayout.db Layout with the slice flat in one top cell, labelled on its ports only."""
-        from ..export import laygo2_layout
-        from ..tech import gds_layer
-
         layout = laygo2_layout(self.design())
         top = layout.cell(NAME)
         # the primitives' own pins, labels and outlines would become stray ones once flat

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from heavel import post, wrdata
-from heavel.slice import SliceError, pulses
+from heavel.slice import SliceError, held, pulses
 
 TABLE = "precharge.txt"
 
@@ -61,10 +61,7 @@ def figures(folder, vdd):
         if operation != "read":
             continue
         stop = enables[index + 1][0] if index + 1 < len(PLAN) else time[-1]
-        held = table["v(q)"][(time >= enables[index][1]) & (time <= stop)]
-        if held.size < 2:
-            raise SliceError(f"no samples of Q after WLEN falls in cycle {index}")
-        if not (np.all(held > vdd / 2) if bit else np.all(held <= vdd / 2)):
+        if not held(time, table["v(q)"], enables[index][1], stop, bit, vdd, index):
             wrong_reads += 1
             failed.append(index)
 
