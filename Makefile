@@ -19,7 +19,7 @@ cells: $(VENV)/installed
 
 # the slice tests simulate the extracted cells
 extracted: cells
-	signoff extract $(CONFIG) sram_bitcell sram_column
+	signoff extract $(CONFIG) sram_bitcell sram_strap sram_column sram_wldriver
 
 # signoff exits 0 on PASS and OPEN, so an open item fails nothing here but stays in pending
 test: extracted pytest

@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import model
 from ..export import save, write_gds
 from ..views import lef
-from . import bitcell, column, strap
+from . import bitcell, column, strap, wldriver
 
 
 def cells():
@@ -32,6 +32,12 @@ def build(folder):
         f"* {column.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + slice_.netlist())
     (folder / "lef" / f"{column.NAME}.lef").write_text(lef.library(lef.macro(
         column.NAME, slice_.width, slice_.height, slice_.ports, slice_.obstructions(), directions=column.DIRECTIONS)))
+    driver = wldriver.WordLineDriver(first)
+    save(driver.layout(), folder / "gds" / f"{wldriver.NAME}.gds")
+    (folder / "spice" / f"{wldriver.NAME}.spice").write_text(
+        f"* {wldriver.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + driver.netlist())
+    (folder / "lef" / f"{wldriver.NAME}.lef").write_text(lef.library(lef.macro(
+        wldriver.NAME, driver.width, driver.height, driver.ports, driver.obstructions(), directions=wldriver.DIRECTIONS)))
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

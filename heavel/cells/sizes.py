@@ -27,3 +27,13 @@ COLUMN = {
     "out_n": 0.50,
     "out_p": 0.80,
 }
+
+# row driver, width of one finger; fingers per device are listed in heavel/cells/wldriver.py
+# The final inverter drives a full row (16 bitcells, two dummy columns and the straps' word
+# line, about 35 fF from the extracted cells) and the NAND3 drives the final inverter's gates.
+WLDRIVER = {
+    "nand_n": 0.90,
+    "nand_p": 0.45,
+    "final_n": 0.60,
+    "final_p": 0.90,
+}

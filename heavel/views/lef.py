@@ -1,6 +1,6 @@
 """LEF abstracts of drawn cells, and the site they sit on."""
 
-USES = {"VDD": "POWER", "VSS": "GROUND"}
+USES = {"VDD": "POWER", "VDD_WL": "POWER", "VSS": "GROUND"}
 
 
 def _um(value_nm):

@@ -1,0 +1,544 @@
+"""The row driver of four word lines: a NAND3 on VDD per row and a final inverter on VDD_WL."""
+
+import math
+from dataclasses import dataclass
+
+import klayout.db as db
+import laygo2.object
+import laygo2.object.database
+
+from ..export import laygo2_layout
+from ..primitives import NMOS, NTAP, PMOS, PTAP
+from ..primitives.library import load_templates
+from ..tech import LIBRARY, RULES, gds_layer, load_grids
+from ..tech.grids import (
+    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_REACH, M2_WIDTH, NWELL_OVERHANG,
+    RAIL_WIDTH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
+)
+from ..tech.rules import AREAS
+from . import sizes
+
+NAME = "sram_wldriver"
+ROWS = 4
+PORTS = ("PA0", "PA1", "PA2", "PA3", "PB", "WLEN", "WL0", "WL1", "WL2", "WL3", "VDD", "VDD_WL", "VSS")
+DIRECTIONS = {**{f"PA{row}": "INPUT" for row in range(ROWS)}, "PB": "INPUT", "WLEN": "INPUT",
+              **{f"WL{row}": "OUTPUT" for row in range(ROWS)}}
+RAILS = ("VSS", "VDD", "VDD_WL")
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    stage: str  # nand or final
+    kind: str  # nmos or pmos
+    size: str  # key of sizes.WLDRIVER
+    gate: str
+    strips: tuple  # nets of the diffusion strips, left to right
+    body: str
+    column: int  # first gate-pitch column inside the stage
+
+
+def devices(row):
+    """The devices of one row's driver; the nets with the row number are the row's own."""
+    wlb, a, b = f"WLB{row}", f"A{row}", f"B{row}"
+    pa, wl = f"PA{row}", f"WL{row}"
+    return (
+        # NAND3, WLEN next to VSS; each PMOS faces the NMOS of its input
+        Device(f"nand_n0_{row}", "nand", "nmos", "nand_n", "WLEN", ("VSS", a), "VSS", 0),
+        Device(f"nand_n1_{row}", "nand", "nmos", "nand_n", "PB", (a, b), "VSS", 2),
+        Device(f"nand_n2_{row}", "nand", "nmos", "nand_n", pa, (b, wlb), "VSS", 4),
+        Device(f"nand_p0_{row}", "nand", "pmos", "nand_p", "WLEN", ("VDD", wlb), "VDD", 0),
+        Device(f"nand_p1_{row}", "nand", "pmos", "nand_p", "PB", (wlb, "VDD"), "VDD", 2),
+        Device(f"nand_p2_{row}", "nand", "pmos", "nand_p", pa, ("VDD", wlb), "VDD", 4),
+        # final inverter, its PMOS source and body on VDD_WL
+        Device(f"final_n_{row}", "final", "nmos", "final_n", wlb, ("VSS", wl, "VSS"), "VSS", 0),
+        Device(f"final_p_{row}", "final", "pmos", "final_p", wlb, ("VDD_WL", wl, "VDD_WL", wl), "VDD_WL", 0),
+    )
+
+
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def fingers(device):
+    """(drain, source) of each finger of a device, left to right."""
+    return list(zip(device.strips, device.strips[1:]))
+
+
+def netlist(size=None):
+    """One subcircuit instance line per finger, as the column slice writes its devices."""
+    size = size or sizes.WLDRIVER
+    length = f"{sizes.LENGTH:g}u"
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for row in range(ROWS):
+        for device in devices(row):
+            for index, (left, right) in enumerate(fingers(device)):
+                lines.append(f"X{device.name}_{index} {left} {device.gate} {right} {device.body} "
+                             f"{MODELS[device.kind]} w={size[device.size]:g}u l={length}")
+    lines += [f".ends {NAME}", ""]
+    return "\n".join(lines)
+
+
+# One CMOS stack (ptap, NMOS, PMOS mirrored, ntap) sits on the bottom edge. Left to right come a
+# margin, the NAND3s, a gap with no n-well, the final inverters in their own well and the exits.
+# Each row's WLB and then its WL run on one Metal2 lane of their own across the cell.
+STAGE_COLUMNS = {"nand": 6, "final": 4}
+NAND_ORDER = (3, 2, 1, 0)
+FINAL_ORDER = (0, 1, 2, 3)
+# tracks: CMOS_TRACKS, then one in the band above the stack
+BOTTOM_RAIL, SOURCE, DRAIN, NMOS_BAR, PMOS_BAR = 0, 1, 2, 3, 4
+PMOS_DRAIN, PMOS_SOURCE, TOP_RAIL, BAND = 5, 6, 7, 8
+# strips take their Via1s on the NMOS source and PMOS drain tracks, so that 450, 2030, 3780 and
+# 4950 stay free from end to end for the rows' lanes
+STRIP_TRACK = {"nmos": SOURCE, "pmos": PMOS_DRAIN}
+LANE_TRACKS = (BOTTOM_RAIL, DRAIN, PMOS_SOURCE, TOP_RAIL)
+# NAND3 inputs: WLEN on one line along the NMOS bars, PB and PA on pads on the PMOS bars
+INPUT_TRACK = {"WLEN": NMOS_BAR, "PB": PMOS_BAR, "PA": PMOS_BAR}
+# Metal3 columns in gate pitches from a stage's left edge
+NAND_TRUNKS = {"WLB": 2, "PB": 3, "PA": 5}
+FINAL_TRUNKS = {"WLB": 1, "WL": 3}
+WLEN_COLUMN = 1
+
+REACH = M2_REACH
+SPACE = max(RULES["M2.b"], RULES["M3.b"])
+MIN_LENGTH = -(-AREAS["M2.d"] // M2_WIDTH)
+HALF = M2_WIDTH // 2
+
+
+class RouteError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Wire:
+    layer: str  # Metal2 or Metal3
+    net: str
+    box: tuple  # left, bottom, right, top in nm
+    pin: bool = False
+
+
+def _separation(one, other):
+    dx = max(0, other[0] - one[2], one[0] - other[2])
+    dy = max(0, other[1] - one[3], one[1] - other[3])
+    return max(dx, dy)
+
+
+def _inside(inner, outer):
+    return outer[0] <= inner[0] and outer[1] <= inner[1] and inner[2] <= outer[2] and inner[3] <= outer[3]
+
+
+class Frame:
+    """Columns, tracks and stage origins of the driver in nm, from the bitcell's row pitch."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.height = ROWS * cell.height
+        # The band's line ends 90 nm below the top edge. That is safe against the driver stacked
+        # above, whose lowest Metal2 track is 450 nm up, but not against any neighbour.
+        self.band = (CMOS_HEIGHT + self.height) // 2
+        if self.band - CMOS_TRACKS[-1] < M2_WIDTH + SPACE or self.band + HALF > self.height:
+            raise ValueError(f"{ROWS} bitcell rows of {cell.height} nm leave no Metal2 track above a CMOS stack")
+        # The wells keep back from the side edges by what NW.b1 leaves past the bitcell's own well
+        # inset, and by at least half of NW.b1, so that no well across an edge can come too close.
+        drawn = cell.layout()
+        wells = [box for layer, _, box in drawn.boxes if layer == "NWell"]
+        word_lines = [box for layer, box in cell.ports["WL"] if layer == "Metal3"]
+        if not wells or len(word_lines) != 1:
+            raise ValueError("the bitcell needs an n-well and one Metal3 word line to set the driver's frame")
+        self.word_line_half = (word_lines[0][3] - word_lines[0][1]) // 2
+        clearance = RULES["NW.b1"] - min(box[0] for box in wells)
+        self.margin = -(-(max(clearance, RULES["NW.b1"] // 2) + NWELL_OVERHANG) // GATE_PITCH)
+        self.gap = -(-(RULES["NW.b1"] + 2 * NWELL_OVERHANG) // GATE_PITCH)
+        nand, final = STAGE_COLUMNS["nand"], STAGE_COLUMNS["final"]
+        self.nand_origin = {row: self.margin + nand * place for place, row in enumerate(NAND_ORDER)}
+        self.nand_end = self.margin + nand * len(NAND_ORDER)
+        self.final_start = self.nand_end + self.gap
+        self.final_origin = {row: self.final_start + final * place for place, row in enumerate(FINAL_ORDER)}
+        self.final_end = self.final_start + final * len(FINAL_ORDER)
+        self.exit_column = self.final_end
+        right = self.final_end * GATE_PITCH + NWELL_OVERHANG + clearance
+        self.width = -(-right // 10) * 10
+        self.lanes = self._lanes()
+
+    def word_line(self, row):
+        """y of a row's word line: rows from the bottom edge, odd rows mirrored about X."""
+        pitch, centre = self.cell.height, self.cell.wl_centre
+        return row * pitch + (pitch - centre if row % 2 else centre)
+
+    def _lanes(self):
+        free, lanes = list(LANE_TRACKS), {}
+        for row in range(ROWS):
+            track = min(free, key=lambda n: abs(self.y(n) - self.word_line(row)))
+            free.remove(track)
+            lanes[row] = track
+        return lanes
+
+    def x(self, column):
+        return column * GATE_PITCH
+
+    def y(self, track):
+        return self.band if track == BAND else CMOS_TRACKS[track]
+
+    def strip_x(self, origin, device, index):
+        return self.x(origin + device.column + index) + HALF_PITCH
+
+    def gate_x(self, origin, device, finger=0):
+        return self.x(origin + device.column + finger + 1)
+
+
+class Plan:
+    """The Metal2 and Metal3 wires of every net and the vias between them."""
+
+    def __init__(self, frame):
+        self.frame = frame
+        self.wires = []
+        self.via1 = []  # (x, track, net)
+        self.via2 = []  # (x, y, net)
+
+    def widen(self, low, high):
+        """Via centres at the ends of a wire, moved apart about their middle to M2.d and M3.d."""
+        shortfall = MIN_LENGTH - 2 * REACH - (high - low)
+        if shortfall > 0:
+            low -= shortfall // 2 // 5 * 5
+            high = low + MIN_LENGTH - 2 * REACH
+        return low, high
+
+    def metal2(self, net, track, xs, left=None, pin=False):
+        y = self.frame.y(track)
+        low, high = self.widen(min(xs), max(xs))
+        self.add(Wire("Metal2", net, (low - REACH if left is None else left, y - HALF, high + REACH, y + HALF), pin))
+
+    def metal3(self, net, x, ys):
+        low, high = self.widen(min(ys), max(ys))
+        self.add(Wire("Metal3", net, (x - HALF, low - REACH, x + HALF, high + REACH)))
+
+    def add(self, wire):
+        self.wires.append(wire)
+
+    def trunk(self, net, x, tracks):
+        """A Metal3 trunk at x with a Via2 on each track."""
+        self.metal3(net, x, [self.frame.y(n) for n in tracks])
+        self.via2 += [(x, self.frame.y(n), net) for n in tracks]
+
+    def check(self):
+        """Raises RouteError on wires closer than SPACE, outside the outline, too small, or vias not covered."""
+        frame = self.frame
+        for index, wire in enumerate(self.wires):
+            left, bottom, right, top = wire.box
+            if left < 0 or bottom < 0 or right > frame.width or top > frame.height:
+                raise RouteError(f"{wire.net} on {wire.layer} leaves the outline: {wire.box}")
+            if min(right - left, top - bottom) < M2_WIDTH:
+                raise RouteError(f"{wire.net} on {wire.layer} is narrower than {M2_WIDTH} nm: {wire.box}")
+            for other in self.wires[index + 1:]:
+                if other.layer == wire.layer and other.net != wire.net and _separation(wire.box, other.box) < SPACE:
+                    raise RouteError(f"{wire.net} and {other.net} on {wire.layer} are closer than {SPACE} nm: "
+                                     f"{wire.box} and {other.box}")
+        pieces = {}
+        for wire in self.wires:
+            pieces.setdefault((wire.layer, wire.net), db.Region()).insert(db.Box(*wire.box))
+        for (layer, net), region in pieces.items():
+            for polygon in region.merged().each():
+                if polygon.area() < AREAS["M2.d"]:
+                    raise RouteError(f"{net} on {layer} is under the {AREAS['M2.d']} nm2 area at {polygon.bbox()}")
+        for x, track, net in self.via1:
+            self._covered(net, "Metal2", (x - REACH, frame.y(track) - HALF, x + REACH, frame.y(track) + HALF))
+        for x, y, net in self.via2:
+            self._covered(net, "Metal2", (x - REACH, y - HALF, x + REACH, y + HALF))
+            self._covered(net, "Metal3", (x - HALF, y - REACH, x + HALF, y + REACH))
+
+    def _covered(self, net, layer, pad):
+        if not any(wire.layer == layer and wire.net == net and _inside(pad, wire.box) for wire in self.wires):
+            raise RouteError(f"a via of {net} at {pad} has no {layer} wire of its net around it")
+
+
+def terminals(frame, row, stage, origin):
+    """Via1s of a stage's signal strips: (x, track, net)."""
+    found = []
+    for device in devices(row):
+        if device.stage != stage:
+            continue
+        for index, net in enumerate(device.strips):
+            if net not in RAILS and net not in jumpers(row):
+                found.append((frame.strip_x(origin, device, index), STRIP_TRACK[device.kind], net))
+    return found
+
+
+def jumpers(row):
+    """Nets that join two strips of one row in neighbouring columns and go nowhere else."""
+    strips, gates = {}, set()
+    for device in devices(row):
+        gates.add(device.gate)
+        for index, net in enumerate(device.strips):
+            strips.setdefault(net, []).append((device.kind, device.column + index))
+    found = set()
+    for net, places in strips.items():
+        if net in RAILS or net in gates or len(places) != 2:
+            continue
+        (kind, column), (other_kind, other_column) = sorted(places)
+        if kind == other_kind and other_column == column + 1:
+            found.add(net)
+    return found
+
+
+def gate_links(row, stage):
+    """(device, column) of each NMOS gate bar that faces a PMOS gate of the same net, at the first shared column."""
+    found = []
+    stage_devices = [device for device in devices(row) if device.stage == stage]
+    for device in stage_devices:
+        if device.kind != "nmos":
+            continue
+        columns = {device.column + finger + 1 for finger in range(len(device.strips) - 1)}
+        for other in stage_devices:
+            if other.kind == "pmos" and other.gate == device.gate:
+                shared = sorted(columns & {other.column + finger + 1 for finger in range(len(other.strips) - 1)})
+                if shared:
+                    found.append((device, shared[0]))
+    return found
+
+
+def route_all(frame):
+    plan = Plan(frame)
+    height = frame.height
+
+    # inputs
+    wlen_x = frame.x(WLEN_COLUMN)
+    plan.add(Wire("Metal3", "WLEN", (wlen_x - HALF, 0, wlen_x + HALF, height), pin=True))
+    wlen_gates, pb_trunks = [wlen_x], []
+    for row in range(ROWS):
+        origin = frame.nand_origin[row]
+        gates = {device.gate: frame.gate_x(origin, device) for device in devices(row)
+                 if device.stage == "nand" and device.kind == "nmos"}
+        pa, pb = f"PA{row}", frame.x(origin + NAND_TRUNKS["PB"])
+        pa_x = frame.x(origin + NAND_TRUNKS["PA"])
+        plan.add(Wire("Metal3", pa, (pa_x - HALF, 0, pa_x + HALF, height), pin=True))
+        plan.metal2(pa, INPUT_TRACK["PA"], [gates[pa], pa_x])
+        plan.via1.append((gates[pa], INPUT_TRACK["PA"], pa))
+        plan.via2.append((pa_x, frame.y(INPUT_TRACK["PA"]), pa))
+        plan.metal2("PB", INPUT_TRACK["PB"], [gates["PB"], pb])
+        plan.via1.append((gates["PB"], INPUT_TRACK["PB"], "PB"))
+        plan.trunk("PB", pb, (INPUT_TRACK["PB"], BAND))
+        pb_trunks.append(pb)
+        wlen_gates.append(gates["WLEN"])
+        plan.via1.append((gates["WLEN"], INPUT_TRACK["WLEN"], "WLEN"))
+    plan.metal2("WLEN", INPUT_TRACK["WLEN"], wlen_gates)
+    plan.via2.append((wlen_x, frame.y(INPUT_TRACK["WLEN"]), "WLEN"))
+    plan.metal2("PB", BAND, pb_trunks, left=0, pin=True)
+
+    # WLB and WL of each row
+    for row in range(ROWS):
+        lane, wlb, wl = frame.lanes[row], f"WLB{row}", f"WL{row}"
+        nand, final = frame.nand_origin[row], frame.final_origin[row]
+
+        nand_trunk = frame.x(nand + NAND_TRUNKS["WLB"])
+        strips = [(x, track) for x, track, net in terminals(frame, row, "nand", nand) if net == wlb]
+        for track in sorted({track for _, track in strips}):
+            plan.metal2(wlb, track, [x for x, n in strips if n == track] + [nand_trunk])
+        plan.via1 += [(x, track, wlb) for x, track in strips]
+        plan.trunk(wlb, nand_trunk, sorted({track for _, track in strips} | {lane}))
+
+        final_gate = min(frame.gate_x(final, device) for device in devices(row)
+                         if device.stage == "final" and device.gate == wlb)
+        gate_track = min((NMOS_BAR, PMOS_BAR), key=lambda n: abs(frame.y(n) - frame.y(lane)))
+        final_trunk = frame.x(final + FINAL_TRUNKS["WLB"])
+        plan.metal2(wlb, gate_track, [final_gate, final_trunk])
+        plan.via1.append((final_gate, gate_track, wlb))
+        plan.trunk(wlb, final_trunk, (lane, gate_track))
+        plan.metal2(wlb, lane, [nand_trunk, final_trunk])
+
+        out_trunk = frame.x(final + FINAL_TRUNKS["WL"])
+        strips = [(x, track) for x, track, net in terminals(frame, row, "final", final) if net == wl]
+        for track in sorted({track for _, track in strips}):
+            plan.metal2(wl, track, [x for x, n in strips if n == track] + [out_trunk])
+        plan.via1 += [(x, track, wl) for x, track in strips]
+        plan.trunk(wl, out_trunk, sorted({track for _, track in strips} | {lane}))
+        exit_x = frame.x(frame.exit_column)
+        plan.metal2(wl, lane, [out_trunk, exit_x])
+
+        # exit to the right edge
+        y, lane_y, half = frame.word_line(row), frame.y(lane), frame.word_line_half
+        plan.add(Wire("Metal3", wl, (exit_x - HALF, min(y - half, lane_y - REACH), exit_x + HALF,
+                                     max(y + half, lane_y + REACH))))
+        plan.add(Wire("Metal3", wl, (exit_x - HALF, y - half, frame.width, y + half), pin=True))
+        plan.via2.append((exit_x, lane_y, wl))
+
+    plan.check()
+    return plan
+
+
+class WordLineDriver:
+    """The driver as drawn: a laygo2 design of the primitives, four bitcell rows tall."""
+
+    def __init__(self, bitcell, size=None):
+        self.size = size or sizes.WLDRIVER
+        self.frame = Frame(bitcell)
+        self.width, self.height = self.frame.width, self.frame.height
+        self.plan = route_all(self.frame)
+        self.ports = {port: [] for port in PORTS}
+
+    def netlist(self):
+        return netlist(self.size)
+
+    def design(self):
+        frame = self.frame
+        templates = load_templates()
+        grids = load_grids(templates)
+        placement, metal12, metal23 = grids["placement_basic"], grids["routing_12_cmos"], grids["routing_23_cmos"]
+        design = laygo2.object.database.Design(name=NAME, libname=LIBRARY)
+        self.ports = {port: [] for port in PORTS}
+
+        def rect(layer, left, bottom, right, top, net=None):
+            design.append(laygo2.object.Rect(xy=[[left, bottom], [right, top]], layer=[layer, "drawing"]))
+            if net is not None:
+                design.append(laygo2.object.Pin(xy=[[left, bottom], [right, top]], layer=[layer, "pin"], netname=net,
+                                                name=f"{net}_{len(self.ports[net])}"))
+                self.ports[net].append((layer, (left, bottom, right, top)))
+
+        # tap rows and rails
+        stack_rows = CMOS_HEIGHT // TAP_HEIGHT
+        top_row = stack_rows - 1
+        design.place(PTAP.generate(name="tap_vss", params={"columns": frame.final_end}), placement, [0, 0])
+        rect("Metal1", 0, TRACK_RAIL - RAIL_WIDTH // 2, frame.x(frame.final_end), TRACK_RAIL + RAIL_WIDTH // 2, "VSS")
+        top_rail = top_row * TAP_HEIGHT + TRACK_RAIL
+        for name, net, start, end, left in (("tap_vdd", "VDD", frame.margin, frame.nand_end, 0),
+                                            ("tap_vdd_wl", "VDD_WL", frame.final_start, frame.final_end, None)):
+            design.place(NTAP.generate(name=name, params={"columns": end - start}), placement, [start, top_row])
+            rect("Metal1", frame.x(start) if left is None else left, top_rail - RAIL_WIDTH // 2, frame.x(end),
+                 top_rail + RAIL_WIDTH // 2, net)
+
+        # devices, rail taps, gate links and jumpers
+        rail_track = {"nmos": (BOTTOM_RAIL, SOURCE), "pmos": (PMOS_SOURCE, TOP_RAIL)}
+        for row in range(ROWS):
+            for stage, origin in (("nand", frame.nand_origin[row]), ("final", frame.final_origin[row])):
+                for device in devices(row):
+                    if device.stage != stage:
+                        continue
+                    template = NMOS if device.kind == "nmos" else PMOS
+                    params = {"nf": len(device.strips) - 1, "w": round(self.size[device.size] * 1000)}
+                    n = 1 if device.kind == "nmos" else top_row
+                    design.place(template.generate(name=device.name, params=params,
+                                                   transform="R0" if device.kind == "nmos" else "MX"),
+                                 placement, [origin + device.column, n])
+                    rail, strip = rail_track[device.kind]
+                    for index, net in enumerate(device.strips):
+                        if net in RAILS:
+                            m = 2 * (origin + device.column + index) + 1
+                            design.route(grid=metal12, mn=[[m, rail], [m, strip]])
+                for device, column in gate_links(row, stage):
+                    m = 2 * (origin + column)
+                    design.route(grid=metal12, mn=[[m, NMOS_BAR], [m, PMOS_BAR]])
+            self._jumpers(rect, row)
+
+        # signal wires and vias
+        for wire in self.plan.wires:
+            rect(wire.layer, *wire.box, wire.net if wire.pin else None)
+        for x, track, _ in self.plan.via1:
+            design.via(grid=metal12, mn=[2 * x // GATE_PITCH, track])
+        cut = RULES["V2.a"] // 2
+        for x, y, _ in self.plan.via2:
+            if y in CMOS_TRACKS and x % GATE_PITCH == 0:
+                design.via(grid=metal23, mn=[x // GATE_PITCH, CMOS_TRACKS.index(y)])
+            else:
+                rect("Via2", x - cut, y - cut, x + cut, y + cut)
+
+        design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
+        return design
+
+    def _jumpers(self, rect, row):
+        """Metal1 across the far ends of two neighbouring NMOS strips of one series node."""
+        origin = self.frame.nand_origin[row]
+        for device in devices(row):
+            if device.stage != "nand" or device.kind != "nmos":
+                continue
+            if device.strips[-1] in jumpers(row):
+                bottom = TAP_HEIGHT + min(ACTIVE_TOP - round(self.size[device.size] * 1000) - STRIP_TOP, STRIP_FLOOR)
+                x = self.frame.strip_x(origin, device, len(device.strips) - 1)
+                half = VIA1_LANDING // 2
+                rect("Metal1", x - half, bottom, x + GATE_PITCH + half, bottom + VIA1_LANDING)
+
+    def obstructions(self):
+        """The whole outline on each metal, since the driver leaves no routing channel through it."""
+        return [(layer, (0, 0, self.width, self.height)) for layer in ("Metal1", "Metal2", "Metal3")]
+
+    def layout(self):
+        """A klayout.db Layout with the driver flat in one top cell, labelled on its ports only."""
+        layout = laygo2_layout(self.design())
+        top = layout.cell(NAME)
+        # the primitives' own pins, labels and outlines would become stray ones once flat
+        inner = [layout.layer(*gds_layer(layer, purpose)) for layer in ("Metal1", "Metal2", "Metal3")
+                 for purpose in ("pin", "label")]
+        inner.append(layout.layer(*gds_layer("prBoundary", "boundary")))
+        for cell in layout.each_cell():
+            if cell.cell_index() != top.cell_index():
+                for index in inner:
+                    cell.shapes(index).clear()
+        top.flatten(True)
+        return layout
+
+
+# n-well spacing
+
+class WellError(ValueError):
+    pass
+
+
+def supply_wells(layout, cell=NAME):
+    """Merged n-well polygons by the supply whose ntap they hold, {VDD: [...], VDD_WL: [...]}.
+
+    A tie is N+ active (outside pSD) in a well, with a contact under a Metal1 shape that carries
+    the supply's label. A well with no tie, or with ties to both supplies, is an error.
+    """
+    top = layout.cell(cell) if layout.has_cell(cell) else None
+    if top is None:
+        raise WellError(f"the layout has no cell {cell}")
+
+    def region(layer):
+        return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(layer, "drawing"))))
+
+    wells = region("NWell").merged()
+    ties = (region("Activ") & wells) - region("pSD")
+    contacts = region("Cont")
+    metal = region("Metal1").merged()
+    labels = db.Texts(top.begin_shapes_rec(layout.layer(*gds_layer("Metal1", "label"))))
+    found = {}
+    for net in ("VDD", "VDD_WL"):
+        rails = metal.interacting(labels.with_text(net, False))
+        tied = wells.interacting(ties.interacting(contacts.interacting(rails)))
+        found[net] = [polygon for polygon in tied.each()]
+        if not found[net]:
+            raise WellError(f"no n-well is tied to {net}")
+    for polygon in wells.each():
+        owners = [net for net, polygons in found.items() if polygon in polygons]
+        if len(owners) != 1:
+            raise WellError(f"the n-well at {polygon.bbox()} is tied to {' and '.join(owners) or 'no supply'}")
+    return found
+
+
+def _edge_distance(one, other):
+    def point(p, edge):
+        ax, ay, bx, by = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
+        length = (bx - ax) ** 2 + (by - ay) ** 2
+        t = 0 if length == 0 else max(0, min(1, ((p.x - ax) * (bx - ax) + (p.y - ay) * (by - ay)) / length))
+        return math.hypot(p.x - ax - t * (bx - ax), p.y - ay - t * (by - ay))
+    return min(point(one.p1, other), point(one.p2, other), point(other.p1, one), point(other.p2, one))
+
+
+def polygon_distance(one, other):
+    """Least distance in nm between two polygons, 0 where they touch or overlap."""
+    if db.Region(one).interacting(db.Region(other)).count():
+        return 0
+    return min(_edge_distance(a, b) for a in one.each_edge() for b in other.each_edge())
+
+
+def well_spacing(layout, cell=NAME):
+    """Least distance in nm from an n-well on VDD to one on VDD_WL."""
+    wells = supply_wells(layout, cell)
+    return min(polygon_distance(one, other) for one in wells["VDD"] for other in wells["VDD_WL"])
+
+
+def check_wells(layout, cell=NAME):
+    """The well spacing, raising WellError when it is under NW.b1."""
+    # The kit deck can't judge this: its connectivity runs through the transistors' diffusion, so it
+    # takes VDD and VDD_WL for one net here and passed these wells even 1000 nm apart.
+    spacing = well_spacing(layout, cell)
+    if spacing < RULES["NW.b1"]:
+        raise WellError(f"the VDD and VDD_WL n-wells are {spacing:g} nm apart, under NW.b1 = {RULES['NW.b1']} nm")
+    return spacing

@@ -1,0 +1,283 @@
+import re
+
+import klayout.db as db
+import pytest
+
+from heavel.cells import bitcell, sizes, wldriver
+from heavel.tech import RULES, gds_layer
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return bitcell.Bitcell()
+
+
+@pytest.fixture(scope="module")
+def driver(cell):
+    return wldriver.WordLineDriver(cell)
+
+
+@pytest.fixture(scope="module")
+def drawn(driver):
+    return driver.layout()
+
+
+def devices_by_finger(text):
+    found = []
+    for line in text.splitlines():
+        if line.startswith("X"):
+            name, left, gate, right, body, model, width = line.split()[:7]
+            found.append((name, {left, right}, gate, body, model, width))
+    return found
+
+
+# schematic
+
+def test_netlist_has_a_device_per_finger():
+    lines = devices_by_finger(wldriver.netlist())
+    # per row: three NAND3 NMOS and three PMOS, two final NMOS fingers and three final PMOS fingers
+    assert len(lines) == wldriver.ROWS * 11 == 44
+    assert wldriver.netlist().splitlines()[0] == ".subckt sram_wldriver " + " ".join(wldriver.PORTS)
+    assert sum(model == "sg13_lv_nmos" for *_, model, _ in lines) == wldriver.ROWS * 5
+
+
+def test_nand3_is_a_series_stack_from_wlb_to_vss_with_wlen_next_to_vss():
+    lines = devices_by_finger(wldriver.netlist())
+    for row in range(wldriver.ROWS):
+        nmos = {gate: nets for name, nets, gate, _, model, _ in lines
+                if model == "sg13_lv_nmos" and name.startswith("Xnand") and name.endswith(f"_{row}_0")}
+        assert set(nmos) == {"WLEN", "PB", f"PA{row}"}
+        assert "VSS" in nmos["WLEN"]
+        assert f"WLB{row}" in nmos[f"PA{row}"]
+        assert len(nmos["WLEN"] & nmos["PB"]) == 1 and len(nmos["PB"] & nmos[f"PA{row}"]) == 1
+        pmos = [(nets, gate, body) for name, nets, gate, body, model, _ in lines
+                if model == "sg13_lv_pmos" and name.startswith("Xnand") and name.endswith(f"_{row}_0")]
+        assert sorted(gate for _, gate, _ in pmos) == sorted(["WLEN", "PB", f"PA{row}"])
+        assert all(nets == {"VDD", f"WLB{row}"} and body == "VDD" for nets, _, body in pmos)
+
+
+def test_final_pmos_is_on_vdd_wl():
+    lines = devices_by_finger(wldriver.netlist())
+    final = [(nets, gate, body) for name, nets, gate, body, model, _ in lines
+             if name.startswith("Xfinal_p_0")]
+    assert len(final) == 3
+    assert all(nets == {"VDD_WL", "WL0"} and gate == "WLB0" and body == "VDD_WL" for nets, gate, body in final)
+    assert not any("VDD" in nets for name, nets, *_ in lines if name.startswith("Xfinal"))
+
+
+def test_widths_come_from_the_size_table():
+    for key in sizes.WLDRIVER:
+        changed = dict(sizes.WLDRIVER, **{key: 0.7})
+        lines = devices_by_finger(wldriver.netlist(changed))
+        touched = [width for name, *_, width in lines if name.startswith("X" + key)]
+        assert touched and all(width == "w=0.7u" for width in touched)
+        assert sum(width == "w=0.7u" for *_, width in lines) == len(touched)
+
+
+def test_total_widths_per_row():
+    totals = {}
+    for device in wldriver.devices(0):
+        totals[device.size] = totals.get(device.size, 0) + (len(device.strips) - 1) * sizes.WLDRIVER[device.size]
+    assert totals == pytest.approx({"nand_n": 2.7, "nand_p": 1.35, "final_n": 1.2, "final_p": 2.7})
+
+
+# layout
+
+def test_outline_is_four_bitcell_rows(cell, driver, drawn):
+    top = drawn.cell(wldriver.NAME)
+    boxes = list(top.shapes(drawn.layer(*gds_layer("prBoundary", "boundary"))).each())
+    assert len(boxes) == 1
+    assert boxes[0].box == db.Box(0, 0, driver.width, 4 * cell.height)
+    assert driver.width < 30_000
+
+
+def test_word_lines_leave_on_metal3_at_the_bitcell_word_lines(cell, driver):
+    cell.layout()
+    (_, low, _, high), = [box for layer, box in cell.ports["WL"] if layer == "Metal3"]
+    centres = [row * cell.height + (cell.height - cell.wl_centre if row % 2 else cell.wl_centre) for row in range(4)]
+    assert centres == [680, 2210, 3570, 5100]
+    for row, centre in enumerate(centres):
+        (layer, (left, bottom, right, top)), = driver.ports[f"WL{row}"]
+        assert layer == "Metal3"
+        assert right == driver.width and left < right
+        assert (bottom, top) == (centre - (high - low) // 2, centre + (high - low) // 2)
+
+
+def test_input_lines_span_the_full_height(driver):
+    for net in ("PA0", "PA1", "PA2", "PA3", "WLEN"):
+        (layer, (left, bottom, right, top)), = driver.ports[net]
+        assert layer == "Metal3" and (bottom, top) == (0, driver.height)
+    (layer, (left, *_)), = driver.ports["PB"]
+    assert layer == "Metal2" and left == 0
+
+
+def test_rails_are_metal1_and_apart(driver):
+    for net in ("VDD", "VDD_WL", "VSS"):
+        assert [layer for layer, _ in driver.ports[net]] == ["Metal1"]
+    (_, vdd), = driver.ports["VDD"]
+    (_, vdd_wl), = driver.ports["VDD_WL"]
+    assert vdd[2] < vdd_wl[0]
+
+
+def test_every_port_is_labelled_and_nothing_else(drawn):
+    top = drawn.cell(wldriver.NAME)
+    names = []
+    for layer in ("Metal1", "Metal2", "Metal3"):
+        for shape in top.shapes(drawn.layer(*gds_layer(layer, "label"))).each():
+            names.append(shape.text.string)
+    assert sorted(names) == sorted(wldriver.PORTS)
+
+
+def test_lef_size_is_the_outline(driver):
+    from heavel.views import lef
+
+    text = lef.macro(wldriver.NAME, driver.width, driver.height, driver.ports, driver.obstructions())
+    assert re.search(r"SIZE 25\.610 BY 5\.780 ;", text)
+
+
+# n-wells
+
+def test_wells_on_the_two_supplies_keep_nw_b1(drawn):
+    spacing = wldriver.check_wells(drawn)
+    assert spacing >= RULES["NW.b1"]
+
+
+def with_well(drawn, box):
+    copy = db.Layout()
+    copy.assign(drawn)
+    copy.cell(wldriver.NAME).shapes(copy.layer(*gds_layer("NWell", "drawing"))).insert(box)
+    return copy
+
+
+def well_edges(drawn):
+    wells = wldriver.supply_wells(drawn)
+    (vdd,), (vdd_wl,) = wells["VDD"], wells["VDD_WL"]
+    return vdd.bbox(), vdd_wl.bbox()
+
+
+def test_a_well_grown_to_1795_nm_fails(drawn):
+    vdd, vdd_wl = well_edges(drawn)
+    grown = with_well(drawn, db.Box(vdd.right + 1795, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
+    assert wldriver.well_spacing(grown) == 1795
+    with pytest.raises(wldriver.WellError, match="1795 nm apart"):
+        wldriver.check_wells(grown)
+    at_limit = with_well(drawn, db.Box(vdd.right + 1800, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
+    assert wldriver.check_wells(at_limit) == 1800
+
+
+def test_vdd_wl_well_touching_a_vdd_tap_fails(drawn):
+    vdd, vdd_wl = well_edges(drawn)
+    bridged = with_well(drawn, db.Box(vdd.right - 5, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
+    with pytest.raises(wldriver.WellError, match="tied to VDD and VDD_WL"):
+        wldriver.supply_wells(bridged)
+
+
+def test_a_well_with_no_tie_fails(drawn):
+    vdd, vdd_wl = well_edges(drawn)
+    lone = with_well(drawn, db.Box(vdd.right + 200, 0, vdd.right + 1000, 800))
+    with pytest.raises(wldriver.WellError, match="no supply"):
+        wldriver.supply_wells(lone)
+
+
+def supplies(wells):
+    """A layout of n-well boxes, each with an ntap under a Metal1 rail labelled with its supply."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(wldriver.NAME)
+    for net, (left, bottom, right, top_edge) in wells:
+        x, y = (left + right) // 2, (bottom + top_edge) // 2
+        top.shapes(layout.layer(*gds_layer("NWell", "drawing"))).insert(db.Box(left, bottom, right, top_edge))
+        for layer, half in (("Activ", 200), ("Cont", 80), ("Metal1", 150)):
+            top.shapes(layout.layer(*gds_layer(layer, "drawing"))).insert(db.Box(x - half, y - half, x + half, y + half))
+        top.shapes(layout.layer(*gds_layer("Metal1", "label"))).insert(db.Text(net, x, y))
+    return layout
+
+
+def test_least_spacing_is_taken_in_either_order():
+    vdd = ("VDD", (0, 0, 2000, 2000))
+    near, far = ("VDD_WL", (3900, 0, 5900, 2000)), ("VDD_WL", (0, 4500, 2000, 6500))
+    for order in ((vdd, near, far), (vdd, far, near), (far, near, vdd)):
+        assert wldriver.well_spacing(supplies(order)) == 1900
+
+
+def test_diagonal_spacing_is_euclidean():
+    layout = supplies([("VDD", (0, 0, 2000, 2000)), ("VDD_WL", (3200, 3600, 5200, 5600))])
+    assert wldriver.well_spacing(layout) == pytest.approx(2000)
+
+
+def test_a_missing_supply_or_cell_fails():
+    with pytest.raises(wldriver.WellError, match="no n-well is tied to VDD_WL"):
+        wldriver.well_spacing(supplies([("VDD", (0, 0, 2000, 2000)), ("VDDX", (4000, 0, 6000, 2000))]))
+    with pytest.raises(wldriver.WellError, match="no cell"):
+        wldriver.well_spacing(db.Layout())
+
+
+# routing plan
+
+def test_metal2_spacing_just_past_the_rule(cell):
+    frame = wldriver.Frame(cell)
+    y = frame.y(wldriver.SOURCE)
+    for gap, fits in ((wldriver.SPACE - 5, False), (wldriver.SPACE, True)):
+        for first, second in (("A", "B"), ("B", "A")):
+            plan = wldriver.Plan(frame)
+            boxes = {"A": (1000, y - 100, 2000, y + 100), "B": (2000 + gap, y - 100, 3000 + gap, y + 100)}
+            plan.add(wldriver.Wire("Metal2", first, boxes[first]))
+            plan.add(wldriver.Wire("Metal2", second, boxes[second]))
+            if fits:
+                plan.check()
+            else:
+                with pytest.raises(wldriver.RouteError, match="closer than"):
+                    plan.check()
+
+
+def test_metal3_of_one_net_may_touch(cell):
+    plan = wldriver.Plan(wldriver.Frame(cell))
+    plan.add(wldriver.Wire("Metal3", "A", (1000, 1000, 1200, 2000)))
+    plan.add(wldriver.Wire("Metal3", "A", (1000, 1500, 3000, 1720)))
+    plan.check()
+
+
+def test_wires_stay_inside_the_outline(cell):
+    frame = wldriver.Frame(cell)
+    plan = wldriver.Plan(frame)
+    plan.add(wldriver.Wire("Metal2", "A", (frame.width - 500, 1000, frame.width + 5, 1200)))
+    with pytest.raises(wldriver.RouteError, match="leaves the outline"):
+        plan.check()
+
+
+def test_a_short_wire_fails_alone_or_joined(cell):
+    frame = wldriver.Frame(cell)
+    plan = wldriver.Plan(frame)
+    plan.metal2("A", wldriver.SOURCE, [2000])
+    plan.check()
+    plan.add(wldriver.Wire("Metal2", "B", (5000, 1000, 5000 + wldriver.MIN_LENGTH - 5, 1200)))
+    with pytest.raises(wldriver.RouteError, match="area"):
+        plan.check()
+    plan = wldriver.Plan(frame)
+    plan.add(wldriver.Wire("Metal3", "C", (5000, 1000, 5200, 1300)))
+    plan.add(wldriver.Wire("Metal3", "C", (5000, 1300, 5200, 1600)))
+    with pytest.raises(wldriver.RouteError, match="area"):
+        plan.check()
+
+
+def test_a_via_off_its_wire_fails(cell):
+    frame = wldriver.Frame(cell)
+    plan = wldriver.Plan(frame)
+    plan.metal2("A", wldriver.SOURCE, [2000, 3000])
+    plan.via1.append((3000, wldriver.SOURCE, "A"))
+    plan.check()
+    plan.via1.append((3000, wldriver.SOURCE, "B"))
+    with pytest.raises(wldriver.RouteError, match="no Metal2 wire"):
+        plan.check()
+
+
+def test_lanes_take_the_free_track_nearest_each_word_line(cell):
+    frame = wldriver.Frame(cell)
+    assert sorted(frame.lanes.values()) == sorted(wldriver.LANE_TRACKS)
+    for row, track in frame.lanes.items():
+        distance = abs(frame.y(track) - frame.word_line(row))
+        assert all(distance <= abs(frame.y(other) - frame.word_line(row)) for other in frame.lanes.values())
+
+
+def test_series_nodes_are_jumpered_and_nothing_else():
+    assert wldriver.jumpers(2) == {"A2", "B2"}
