@@ -62,12 +62,44 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
      - 5
      - 0.7
      - run 2026-12-24-column-slice (42 CPU s)
+   * - pytest, added with the row driver and the WLVM search (test_wldriver, test_wlvm,
+       test_wlvm_bench with 3 ngspice runs, test_wl_load, test_wlvm_study)
+     - 
+     - 0.25
+     - run 2026-12-24-wlvm-bench (159 cases in 15 CPU-s)
+   * - extraction of strap and row driver for the tests (``make extracted``)
+     - 
+     - 0.05
+     - run 2026-12-24-wlvm-bench
+   * - drc, lvs, pex, lef of the row driver
+     - 
+     - 0.05
+     - run 2026-12-24-wlvm-bench
+   * - wlvm row, 40 samples at sf, both transitions (2150 steps)
+     - 40
+     - 33
+     - run 2026-12-24-wlvm-bench (the whole signoff run took 62 CPU minutes; the wlvm row's
+       share is set by its steps, at 0.91 CPU-s a step)
+   * - fault pullup_doubled: rebuild, extraction and the wlvm row again (1733 steps, not caught)
+     - 40
+     - 26
+     - run 2026-12-24-wlvm-bench, as above
+   * - fault min_update_reversed: the search's unit tests on a patched copy
+     - 
+     - 0.02
+     - run 2026-12-24-wlvm-bench
    * - whole ``.ci/run``
      - 
-     - 4.0
-     - run 2026-12-24-column-slice (101 s of wall time on 8 cores, 175 s and 4.2 CPU minutes on 2)
+     - WHOLE
+     - WHOLERUN
 
-The plan's estimates for the parts not built yet (wlvm, correlation, pattern and the faults)
+The wlvm row and its pull-up fault cost more than the plan's 12 to 25 CPU minutes for the
+row, because a step costs about 0.9 CPU-s and a sample runs about 54 steps. We have cut the
+step from three 2.5 ns cycles to two shorter ones and carried the far cells of the row as
+their access devices (run 2026-12-24-wlvm-load), which together halved it. The pull-up fault
+reruns the whole row because it is not caught, so each landing pays for the row twice.
+
+The plan's estimates for the parts not built yet (correlation, pattern and the other faults)
 are in the architecture's budget table. They add up to well over the cap, so each of them is
 entered here with its measured time when it lands, and the pattern row is timed on the
 extracted macro before its corners are added.

@@ -9,8 +9,8 @@ gives, for each finding, the test or run that shows the fix and whether it exist
 
 At this point the project has its technology setup, primitives, hand model, the bitcell and
 strap through sign-off (DRC, LVS, extraction and LEF), the hold, read and leakage benches
-on the extracted bitcell, and the column slice with its bench. So only R1, R2, R4, R5 and R10
-have anything built.
+on the extracted bitcell, the column slice with its bench, the row driver, the WLVM search and
+the wlvm bench. So R1, R2, R4, R5, R6, R10 and R12 have something built.
 
 Findings
 --------
@@ -41,8 +41,10 @@ Findings
        230 mV, and 170 mV with PU doubled, so the WLVM row does not catch that fault.
        Narrowing PG to 0.15 um moves the read current at ss and 1.08 V from 31.0 to
        29.5 uA and a 300 mV bit-line fall from 165 to 167 ps, so the pattern row will not
-       catch it either. Both fault entries are not built yet, and both will be listed as
-       not caught with these figures.
+       catch it either. The pullup_doubled entry is built and runs the wlvm row on the
+       extracted cells with PU 0.30 um: the worst wlvm_mv at SF is 150 mV (seed 39), so it
+       is not caught and stands in the open items with that figure (run
+       2026-12-24-wlvm-bench). The access_narrowed entry is not built yet.
    * - R2
      - With the write drivers gated by D and WE only, a write's WE and D stay on into the
        next precharge and pull a bit line to 0 V once PRE_B rises, so the next read flips a
@@ -104,7 +106,9 @@ Findings
        by VDD_WL = 0 is an error.
      - Unit tests of the search (a first failure at j = 10 gives 90 mV, and no failure
        raises an error), and the wlvm bench run at VDD_WL = 0.
-     - Not built yet.
+     - Built. ``heavel/wlvm.py`` judges wlvm_mv and prints wlvm_doc_mv beside it, and its
+       tests hold both cases. A test runs the wlvm bench's circuit at VDD_WL = 0 in both
+       transitions on the extracted cells, and neither write succeeds.
    * - R7
      - The reference paper (An Affordable Experimental Technique for SRAM Write Margin
        Characterization for Nanometer CMOS Technologies) measured r = 0.28 between the two
@@ -154,7 +158,10 @@ Findings
      - The thread count is measured: a deck run by signoff uses one thread, because
        signoff's start-up file sets num_threads=1 (two without it), in run
        2026-12-23-ci-budget. The budget table holds the measured items of the hold, read,
-       leakage and mismatch rows.
+       leakage and mismatch rows, the slice, and the wlvm row and its pull-up fault (33 and
+       26 CPU minutes). The wlvm steps run one at a time with the early end, and the far
+       cells of the row are carried as their access devices after run 2026-12-24-wlvm-load
+       showed the word-line delay within 0.2% of a whole row.
    * - R11
      - The wlvm deck is a 17-cell slice and the WWTV, BWTV and WNM decks hold one cell, so at
        one seed the cell under test draws different mismatch in each deck (draws follow
@@ -175,7 +182,9 @@ Findings
      - The row driver sram_wldriver is the NAND3 and the final inverter, pitch-matched to
        the row and signed off with the wlvm bench. The predecoders come with the macro.
      - signoff drc, lvs and pex of sram_wldriver, and the wlvm bench's cell list.
-     - Not built yet.
+     - Built. sram_wldriver (four rows' NAND3 and final inverters) passes drc, lvs, pex and
+       lef, and the wlvm bench writes through its extracted netlist. The predecoders are
+       sources until the macro.
 
 Open cases from the second review
 ---------------------------------
@@ -283,7 +292,11 @@ Where the cases are kept
      - heavel:bench:wlvm
      - The wlvm bench at SF on the 40 fixed seeds, once with one cell and a 5 ns pulse and
        once with a full row's load and the rated pulse, comparing the worst wlvm_mv.
-     - Not built yet.
+     - Run with the planning pulse of 0.5 ns, since no rated pulse exists yet (run
+       2026-12-24-wlvm). One cell with 5 fF and 5 ns gives a worst of 210 mV and the full
+       row at 0.5 ns 200 mV, both at seed 24. The full row is 12.5 mV lower on average and
+       never higher. The bench writes through the row driver but not yet the predecoders,
+       and must be rerun at the rated pulse.
    * - Precharge timing
      - heavel:view:liberty, heavel:view:datasheet
      - A column-slice transient at 1.08 V that writes 1, precharges for a PRE_B low width

@@ -32,10 +32,11 @@ that is never edited.
 |---|---|
 | `heavel/tech/` | SG13G2 layer map, design rules, laygo2 grids and vias |
 | `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, and the template library with its laygo2 technology object |
-| `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, size table |
+| `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, the row driver, size table |
 | `heavel/model.py` | the hand model of the bitcell |
 | `heavel/butterfly.py`, `heavel/leakage.py`, `heavel/mismatch.py` | noise margins from butterflies, the leakage figure, the spread of mismatch rows |
 | `heavel/slice.py` | write, read and bit-line times and wrong bits from the column-slice bench |
+| `heavel/wlvm.py` | the documented WLVM search on pass and fail tables, and the wlvm bench's figures |
 | `heavel/wrdata.py`, `heavel/post.py` | reading ngspice tables and the frame of the benches' post scripts |
 | `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells; `benches/planning/` holds the earlier schematic decks |
 | `heavel/checks/` | our own checks |
@@ -44,4 +45,4 @@ that is never edited.
 | `lef/` | committed LEF views, compared with the rebuilt ones in sign-off |
 | `doc/` | design notes and the design review table |
 | `runs/` | short summaries of studies, named by run |
-| `tests/` | pytest; `tests/cases/` holds our own test inputs, `tests/simulator.py` runs ngspice with the kit |
+| `tests/` | pytest; `tests/cases/` holds our own test inputs, `tests/faults/` the patches of the planted faults, `tests/simulator.py` runs ngspice with the kit |

@@ -24,3 +24,7 @@ three size variants (decks not kept, the netlists were written by editing the fi
 | 2 | 4 | 109 ps | 69 ps | 140 ps |
 
 The chosen sizes keep the rise near 100 ps, a fifth of the 0.5 ns planning write pulse.
+
+Neither deck sets the cells' states, and their operating point leaves them at the metastable
+point (q = qb = 0.61 V). With the states set by `.ic`, run 2026-12-24-wlvm-load measured the same
+row at 29.46 fF and the same delay within 0.3 ps, so the figures above stand.
