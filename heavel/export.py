@@ -252,3 +252,29 @@ def laygo2_layout(source, references=None):
 def write_laygo2(source, path, references=None):
     """Write laygo2 designs to GDS through klayout.db; see laygo2_layout for what is written."""
     return save(laygo2_layout(source, references), path)
+
+
+def add_rect(design, ports, layer, box, net=None):
+    """A drawn rectangle on a laygo2 design; with a net it is a pin too, and is recorded in ports."""
+    left, bottom, right, top = box
+    design.append(laygo2.object.Rect(xy=[[left, bottom], [right, top]], layer=[layer, "drawing"]))
+    if net is not None:
+        design.append(laygo2.object.Pin(xy=[[left, bottom], [right, top]], layer=[layer, "pin"], netname=net,
+                                        name=f"{net}_{len(ports[net])}"))
+        ports[net].append((layer, (left, bottom, right, top)))
+
+
+def flat_layout(design, name):
+    """A klayout.db Layout with a design flat in one top cell, labelled on its own ports only."""
+    layout = laygo2_layout(design)
+    top = layout.cell(name)
+    # the primitives' own pins, labels and outlines would become stray ones once flat
+    inner = [layout.layer(*gds_layer(layer, purpose)) for layer in ("Metal1", "Metal2", "Metal3")
+             for purpose in ("pin", "label")]
+    inner.append(layout.layer(*gds_layer("prBoundary", "boundary")))
+    for cell in layout.each_cell():
+        if cell.cell_index() != top.cell_index():
+            for index in inner:
+                cell.shapes(index).clear()
+    top.flatten(True)
+    return layout

@@ -26,18 +26,12 @@ def build(folder):
         (folder / "spice" / f"{name}.spice").write_text(f"* {name}, written by heavel.cells.build from heavel/cells/sizes.py\n" + cell.netlist())
         body = lef.macro(name, cell.width, cell.height, cell.ports, lef.obstructions(drawing, cell.ports), bitcell.SITE)
         (folder / "lef" / f"{name}.lef").write_text(lef.library(body))
-    slice_ = column.Column(first)
-    save(slice_.layout(), folder / "gds" / f"{column.NAME}.gds")
-    (folder / "spice" / f"{column.NAME}.spice").write_text(
-        f"* {column.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + slice_.netlist())
-    (folder / "lef" / f"{column.NAME}.lef").write_text(lef.library(lef.macro(
-        column.NAME, slice_.width, slice_.height, slice_.ports, slice_.obstructions(), directions=column.DIRECTIONS)))
-    driver = wldriver.WordLineDriver(first)
-    save(driver.layout(), folder / "gds" / f"{wldriver.NAME}.gds")
-    (folder / "spice" / f"{wldriver.NAME}.spice").write_text(
-        f"* {wldriver.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + driver.netlist())
-    (folder / "lef" / f"{wldriver.NAME}.lef").write_text(lef.library(lef.macro(
-        wldriver.NAME, driver.width, driver.height, driver.ports, driver.obstructions(), directions=wldriver.DIRECTIONS)))
+    for module, block in ((column, column.Column(first)), (wldriver, wldriver.WordLineDriver(first))):
+        save(block.layout(), folder / "gds" / f"{module.NAME}.gds")
+        (folder / "spice" / f"{module.NAME}.spice").write_text(
+            f"* {module.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + block.netlist())
+        (folder / "lef" / f"{module.NAME}.lef").write_text(lef.library(lef.macro(
+            module.NAME, block.width, block.height, block.ports, block.obstructions(), directions=module.DIRECTIONS)))
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

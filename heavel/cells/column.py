@@ -11,10 +11,10 @@ from dataclasses import dataclass
 import laygo2.object
 import laygo2.object.database
 
-from ..export import laygo2_layout
+from ..export import add_rect, flat_layout
 from ..primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP
 from ..primitives.library import load_templates
-from ..tech import LIBRARY, gds_layer, load_grids
+from ..tech import LIBRARY, load_grids
 from ..tech.grids import (
     CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, MOS_HEIGHT, RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL,
 )
@@ -346,11 +346,7 @@ class Column:
         self.ports = {port: [] for port in PORTS}
 
         def rect(layer, left, bottom, right, top, net=None):
-            design.append(laygo2.object.Rect(xy=[[left, bottom], [right, top]], layer=[layer, "drawing"]))
-            if net is not None:
-                design.append(laygo2.object.Pin(xy=[[left, bottom], [right, top]], layer=[layer, "pin"], netname=net,
-                                                name=f"{net}_{len(self.ports[net])}"))
-                self.ports[net].append((layer, (left, bottom, right, top)))
+            add_rect(design, self.ports, layer, (left, bottom, right, top), net)
 
         # tap rows and their rails, carried out to the outline
         rails = []
@@ -433,15 +429,4 @@ class Column:
 
     def layout(self):
         """A klayout.db Layout with the slice flat in one top cell, labelled on its ports only."""
-        layout = laygo2_layout(self.design())
-        top = layout.cell(NAME)
-        # the primitives' own pins, labels and outlines would become stray ones once flat
-        inner = [layout.layer(*gds_layer(layer, purpose)) for layer in ("Metal1", "Metal2", "Metal3")
-                 for purpose in ("pin", "label")]
-        inner.append(layout.layer(*gds_layer("prBoundary", "boundary")))
-        for cell in layout.each_cell():
-            if cell.cell_index() != top.cell_index():
-                for index in inner:
-                    cell.shapes(index).clear()
-        top.flatten(True)
-        return layout
+        return flat_layout(self.design(), NAME)
