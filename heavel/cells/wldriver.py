@@ -295,6 +295,15 @@ def gate_links(row, stage):
     return found
 
 
+def _strips_to_trunk(plan, found, net, trunk, lane):
+    """A net's strips joined on their tracks by Metal2 to a Metal3 trunk that reaches the lane."""
+    strips = [(x, track) for x, track, name in found if name == net]
+    for track in sorted({track for _, track in strips}):
+        plan.metal2(net, track, [x for x, n in strips if n == track] + [trunk])
+    plan.via1 += [(x, track, net) for x, track in strips]
+    plan.trunk(net, trunk, sorted({track for _, track in strips} | {lane}))
+
+
 def route_all(frame):
     plan = Plan(frame)
     height = frame.height
@@ -329,11 +338,7 @@ def route_all(frame):
         nand, final = frame.nand_origin[row], frame.final_origin[row]
 
         nand_trunk = frame.x(nand + NAND_TRUNKS["WLB"])
-        strips = [(x, track) for x, track, net in terminals(frame, row, "nand", nand) if net == wlb]
-        for track in sorted({track for _, track in strips}):
-            plan.metal2(wlb, track, [x for x, n in strips if n == track] + [nand_trunk])
-        plan.via1 += [(x, track, wlb) for x, track in strips]
-        plan.trunk(wlb, nand_trunk, sorted({track for _, track in strips} | {lane}))
+        _strips_to_trunk(plan, terminals(frame, row, "nand", nand), wlb, nand_trunk, lane)
 
         final_gate = min(frame.gate_x(final, device) for device in devices(row)
                          if device.stage == "final" and device.gate == wlb)
@@ -345,11 +350,7 @@ def route_all(frame):
         plan.metal2(wlb, lane, [nand_trunk, final_trunk])
 
         out_trunk = frame.x(final + FINAL_TRUNKS["WL"])
-        strips = [(x, track) for x, track, net in terminals(frame, row, "final", final) if net == wl]
-        for track in sorted({track for _, track in strips}):
-            plan.metal2(wl, track, [x for x, n in strips if n == track] + [out_trunk])
-        plan.via1 += [(x, track, wl) for x, track in strips]
-        plan.trunk(wl, out_trunk, sorted({track for _, track in strips} | {lane}))
+        _strips_to_trunk(plan, terminals(frame, row, "final", final), wl, out_trunk, lane)
         exit_x = frame.x(frame.exit_column)
         plan.metal2(wl, lane, [out_trunk, exit_x])
 
