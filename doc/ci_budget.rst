@@ -90,14 +90,17 @@ one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
      - run 2026-12-24-wlvm-bench
    * - whole ``.ci/run``
      - 
-     - WHOLE
-     - WHOLERUN
+     - 59.4
+     - run 2026-12-24-wlvm-bench (2547 s of wall time and 59.4 CPU minutes on 2 cores with
+       ``taskset -c 0,1``, 976 s and 62.4 CPU minutes on 6 cores)
 
 The wlvm row and its pull-up fault cost more than the plan's 12 to 25 CPU minutes for the
 row, because a step costs about 0.9 CPU-s and a sample runs about 54 steps. We have cut the
 step from three 2.5 ns cycles to two shorter ones and carried the far cells of the row as
 their access devices (run 2026-12-24-wlvm-load), which together halved it. The pull-up fault
-reruns the whole row because it is not caught, so each landing pays for the row twice.
+reruns the whole row because it is not caught, so each landing pays for the row twice. The
+two items are shares of one signoff run by step count, and machines differ by up to 30% from
+run to run, so the column adds up to a little more than the whole run measured on 2 cores.
 
 The plan's estimates for the parts not built yet (correlation, pattern and the other faults)
 are in the architecture's budget table. They add up to well over the cap, so each of them is
