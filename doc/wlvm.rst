@@ -53,52 +53,102 @@ The bench
    * - cell under test
      - ``xcut``, row 0, first in the netlist
    * - column
-     - the column slice, 15 idle rows and a dummy row at each end on the same bit lines
+     - the column slice ``xcol``
    * - row driver
      - ``sram_wldriver`` with PA0, PB high and PA1 to PA3 low, its final stage on VDD_WL; WL1 to WL3 go to rows 1 to 3
+   * - straps
+     - three ``sram_strap`` on WL0
+   * - column's load
+     - 15 idle rows and a dummy row at each end as ``bl_load_cell``
    * - row 0's load
-     - 15 more cells and the two dummy columns as ``wl_load_cell``, bit lines at VDD, and three straps
+     - 15 more cells and the two dummy columns as ``wl_load_cell``, bit lines at VDD
 
 Mismatch draws follow netlist order, so the cell under test comes first. At a given seed it
 then draws what a lone cell draws, and it keeps its draws whatever the rest of the deck
-holds (a test prints one draw in both).
+holds (a test prints one draw in both). The column, the driver and the straps follow it, and
+the load cells, which hold no devices, come last.
 
-The far cells of row 0 only load the word line, so each is carried as its two access
-devices and the seven capacitors of the extracted bitcell that touch WL, with q held at VSS
-and qb at VDD. ``benches/wl_load.py`` writes that subcircuit into the deck from the extracted
-bitcell, and a test fails when the deck's copy no longer matches the extraction. Carried this
-way, the row delays WL0 by 0.2 ps more than a row of whole cells (158.6 against 158.4 ps from
-WLEN at sf), far inside the 5% that the plan allows, and the bench costs about a third less
-(run 2026-12-24-wlvm-load). signoff notes the two kit devices of ``wl_load_cell`` as devices
-that are in no layout, which is what they are: copies of the extracted access devices.
+Load cells
+~~~~~~~~~~
 
-Each step is one transient of two cycles, started from an operating point that holds the
-cell under test at s_x, so every write starts from the restored state.
+The cost of a step is set by the model evaluation of each device at each time point, so the
+bench carries only the devices that switch. The idle cells on the bit lines and the far cells
+on the word line are reduced to linear capacitors, written into the deck by
+``benches/load_cells.py`` from the extracted bitcell:
 
 .. list-table::
    :header-rows: 1
 
-   * - Time (ns)
+   * - Load cell
+     - Stands for
+     - Holds
+   * - ``wl_load_cell``
+     - a far cell of row 0, bit lines at VDD
+     - every extracted capacitor on WL, and each access device as a capacitor from WL to VSS
+   * - ``bl_load_cell``
+     - an idle cell of the column, word line low
+     - every extracted capacitor on BL or BLB, and each access device as a capacitor from
+       its bit line to VSS
+
+q is held at VSS and qb at VDD. Each access device is replaced by the capacitance that takes
+the same charge over a 0 to 1.2 V swing of its loaded terminal at sf, which the generator
+measures in a short ngspice run on the extracted device. A gate takes 0.28 fF (the device on
+the q side, which turns on) and 0.24 fF (the qb side), a drain 0.24 fF. The charge is nearly
+linear over the swing: over the upper half of the bit-line swing a drain takes 6% less per
+volt, and a gate swept only to 0.95 V 3% less. Against whole cells the loads move the word-line
+delay, the write's bit-line pull-down and the read's bit-line fall by at most 2.2%, at
+VDD_WL = VDD and VDD - 250 mV (run 2026-12-24-wlvm-trim). A test compares each load cell with
+a whole extracted cell swept the same way, and ``benches/load_cells.py --check`` fails when the
+deck's block no longer matches the extraction.
+
+One step
+~~~~~~~~
+
+Each step is one transient of two cycles, started from an operating point that holds the
+cell under test at s_x with the bit lines precharged and VDD_WL already lowered, so every
+write starts from the restored state. The edges are derived from the write pulse and the read
+pulse, so a longer rated pulse moves the read-back and the sample time with it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time
      - Event
-   * - 0 to 0.5
-     - precharge, VDD_WL falls to VDD - j x 10 mV from 0.1 ns
-   * - 0.6 to 1.1
-     - WLEN high for the write pulse (0.5 ns), D is the complement of s_x, WE high
-   * - 1.4 to 1.5
-     - VDD_WL back to VDD
-   * - 1.5 to 2.0
-     - precharge of the read cycle
-   * - 2.1 to 3.4
-     - WLEN high for the read, at nominal supply
-   * - 3.7
-     - Q sampled; the latch holds it since WLEN fell
+   * - 0.1 ns
+     - PRE_B rises
+   * - 0.25 ns
+     - the cell's node is sampled (restored), WLEN rises for the write with D the complement of s_x, WE high, VDD_WL at VDD - j x 10 mV
+   * - write pulse later
+     - WLEN falls
+   * - 0.3 ns later
+     - PRE_B and WE fall and VDD_WL returns to VDD, on one edge
+   * - 0.4 ns later
+     - PRE_B rises
+   * - 0.15 ns later
+     - WLEN rises for the read, at nominal supply
+   * - read pulse later
+     - WLEN falls and the latch holds Q
+   * - 0.2 ns later
+     - Q and the cell's node are sampled, and the step ends 50 ps after
+
+Every edge takes 50 ps. ngspice cuts its step at every corner of a source, so the restore
+edge carries PRE_B, WE and VDD_WL together, and VDD_WL is already low at the operating point.
+At the planning write pulse of 0.5 ns and the 1 ns read pulse a step lasts 2.85 ns (3.75 ns
+before) and takes about 108 time points (147 before).
+
+The read at sf and 1.2 V takes 0.70 ns from WLEN to Q through the real row driver, so the
+1 ns read pulse leaves 0.3 ns for mismatch. A read that had not finished would leave Q at 0,
+which in the 1-to-0 transition would pass a failed write. So each step also records the cell's
+own node at the sample time, and the post script raises an error when Q and the node differ.
 
 The write pulse is the planning write time of 0.5 ns, because no rated pulse exists yet.
-The deck's control script steps j one at a time and ends a transition at its first failing
-step (the read-back on the wrong side of VDD/2), or at VDD_WL = 0. It writes one line per
-step to ``wlvm_steps.txt``, and ``benches/wlvm.py`` decides each read-back again with a
-margin (1 at 0.75 VDD or above, 0 at 0.25 VDD or below, anything between an error) and
-checks that only the last step failed and that every step started from s_x.
+A test runs the search at a 1.5 ns write pulse and checks that Q is sampled after WLEN falls
+and that both transitions still give a figure. The deck's control script steps j one at a
+time and ends a transition at its first failing step (the read-back on the wrong side of
+VDD/2), or at VDD_WL = 0. It writes one line per step to ``wlvm_steps.txt``, and
+``benches/wlvm.py`` decides each read-back again with a margin (1 at 0.75 VDD or above, 0 at
+0.25 VDD or below, anything between an error) and checks that only the last step failed, that
+every step started from s_x and that Q agrees with the cell.
 
 VDD_WL is a behavioural source, VDD less a DC drop times a window, so each step alters one
 DC value and the deck is read once per transition.
@@ -107,7 +157,8 @@ Results
 -------
 
 The locked row wlvm_sf asks for a worst wlvm_mv of at least 100 mV at sf over 40 fixed-seed
-mismatch samples. The signoff run of run 2026-12-24-wlvm-bench meets it:
+mismatch samples. The bench with its load cells meets it (run 2026-12-24-wlvm-trim, 40 samples
+of ``signoff sim``, the same seeds as the signoff run):
 
 .. list-table::
    :header-rows: 1
@@ -118,16 +169,20 @@ mismatch samples. The signoff run of run 2026-12-24-wlvm-bench meets it:
      - Sigma
    * - wlvm_0to1_mv
      - 200 (24)
-     - 251.5
-     - 21.8
+     - 251.2
+     - 22.1
    * - wlvm_1to0_mv
      - 210 (24, 37, 39, 40)
-     - 246.0
-     - 20.7
+     - 245.5
+     - 20.4
    * - wlvm_mv
      - 200 (24)
-     - 241.0
-     - 20.2
+     - 240.8
+     - 19.9
+
+Before the loads were cut, the signoff run of run 2026-12-24-wlvm-bench gave the same worst,
+200 mV at seed 24, with a mean of 241.0 mV. Against whole cells on the same step the load
+cells lower six 1-to-0 figures by one step and move nothing else (run 2026-12-24-wlvm-trim).
 
 Without mismatch the bench gives 250 mV in both transitions. The DC write margin of the same
 extracted cell at sf (the word line swept with the written side's bit line at VSS) is 314 mV

@@ -7,7 +7,7 @@ from pathlib import Path
 
 DELTA_MV = 10
 STEPS = "wlvm_steps.txt"
-HEADER = ["transition", "step", "vdd_wl", "restored", "q"]
+HEADER = ["transition", "step", "vdd_wl", "restored", "stored", "q"]
 TABLE_HEADER = ["cell", "transition", "step", "written"]
 TRANSITIONS = ("0to1", "1to0")
 VDD_WL_TOLERANCE = 0.001
@@ -155,8 +155,8 @@ def read_steps(path, vdd):
         except ValueError:
             values = []
         if len(values) != len(HEADER) or not all(map(math.isfinite, values)):
-            raise SearchError(f"{path}: line {number} is not five numbers: {' '.join(fields)}")
-        transition, step, vdd_wl, restored, q = values
+            raise SearchError(f"{path}: line {number} is not {len(HEADER)} numbers: {' '.join(fields)}")
+        transition, step, vdd_wl, restored, stored, q = values
         if transition not in (0, 1) or transition < previous:
             raise SearchError(f"{path}: line {number}: transition {transition:g} out of place")
         previous = transition = int(transition)
@@ -168,10 +168,15 @@ def read_steps(path, vdd):
             raise SearchError(f"{path}: line {number}: VDD_WL of {vdd_wl:.4g} V does not belong to step {step}")
 
         # A restore that failed voids the step, because the write would start from the wrong state.
+        # A read-back that differs from the cell's own node means the read had not finished, and
+        # a read of 0 that had not finished would pass a failed 1-to-0 write.
         try:
             if decide(restored, vdd) != transition:
                 raise SearchError(f"the cell was restored to {1 - transition}, not {transition}")
-            steps[step] = decide(q, vdd) == 1 - transition
+            read_back = decide(q, vdd)
+            if read_back != decide(stored, vdd):
+                raise SearchError(f"Q reads {read_back} while the cell holds {1 - read_back}")
+            steps[step] = read_back == 1 - transition
         except SearchError as error:
             raise SearchError(f"{path}: line {number}: {error}") from error
 

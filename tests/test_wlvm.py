@@ -184,7 +184,7 @@ def test_raw_file_is_read_per_transition_and_from_its_run_folder(tmp_path):
 
 @pytest.mark.parametrize("case, message", [
     ("missing.txt", "No such file"),
-    ("truncated.txt", "not five numbers"),
+    ("truncated.txt", "not 6 numbers"),
     ("restore_failed.txt", "restored to 0, not 1"),
     ("ends_passing.txt", "does not end at its first failing step"),
     ("vdd_wl_off.txt", "does not belong to step 6"),
@@ -213,10 +213,14 @@ def edited(tmp_path, line, fields):
     (3, {0: "1"}, "step 2 where step 0 is due"),
     (16, {0: "0"}, "transition 0 out of place"),
     (3, {0: "2"}, "transition 2 out of place"),
-    (3, {4: "0.6"}, "undecided"),
-    (3, {4: "0.0"}, "does not end at its first failing step"),
-    (3, {4: "nan"}, "not five numbers"),
+    (3, {5: "0.6"}, "undecided"),
+    (3, {4: "0.0", 5: "0.0"}, "does not end at its first failing step"),
+    (3, {5: "nan"}, "not 6 numbers"),
     (3, {3: "0.6"}, "undecided"),
+    (3, {4: "0.6"}, "undecided"),
+    (3, {5: "0.0"}, "Q reads 0 while the cell holds 1"),
+    (3, {4: "0.0"}, "Q reads 1 while the cell holds 0"),
+    (16, {5: "1.2"}, "Q reads 1 while the cell holds 0"),
 ])
 def test_raw_files_the_deck_cannot_have_written_raise(tmp_path, line, fields, message):
     with pytest.raises(SearchError, match=message):
@@ -225,6 +229,6 @@ def test_raw_files_the_deck_cannot_have_written_raise(tmp_path, line, fields, me
 
 def test_raw_file_with_a_wrong_header_raises(tmp_path):
     path = tmp_path / wlvm.STEPS
-    path.write_text((CASES / "one_to_zero_lesser.txt").read_text().replace("restored q", "q restored"))
+    path.write_text((CASES / "one_to_zero_lesser.txt").read_text().replace("restored stored q", "q stored restored"))
     with pytest.raises(SearchError, match="does not start with"):
         wlvm.read_steps(path, VDD)

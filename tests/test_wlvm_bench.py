@@ -21,9 +21,9 @@ VDD = 1.2
 FIGURES = ["wlvm_0to1_mv", "wlvm_1to0_mv", "wlvm_mv", "wlvm_doc_mv"]
 
 # Step table of the bench at sf without mismatch, on the extracted cells, from
-#   signoff sim signoff/sram16x16.toml wlvm --corner sf --samples 0 (run 2026-12-24-wlvm)
-# One sample of the search costs about 53 CPU-s, so the tests do not repeat it. They
-# simulate the two steps around each transition's first failure on the current cells instead.
+#   signoff sim signoff/sram16x16.toml wlvm --corner sf --samples 0 (run 2026-12-24-wlvm-trim)
+# The tests simulate the two steps around each transition's first failure on the current cells
+# rather than the whole search, which costs about 10 CPU-s.
 RECORDED = CASES / "sf_steps.txt"
 LAST_STEP = round(VDD / 0.01)
 
@@ -47,34 +47,32 @@ def test_the_cell_under_test_comes_first():
     assert instances()[0] == ("xcut", ("bl", "blb", "wl0", "vdd", "vss"), "sram_bitcell")
 
 
-def test_the_column_holds_16_rows_and_2_dummy_rows():
-    column = {name: nets for name, nets, cell in instances() if cell == "sram_bitcell" and nets[:2] == ("bl", "blb")}
-    rows = {"xcut": "wl0", **{f"xr{row}": f"wl{row}" if row <= 3 else "vss" for row in range(1, 16)}}
-    dummies = {"xdummy0": "vss", "xdummy1": "vss"}
-    assert {name: nets[2] for name, nets in column.items()} == {**rows, **dummies}
-    assert all(nets[3:] == ("vdd", "vss") for nets in column.values())
+def test_the_column_slice_the_driver_and_the_straps_come_next_and_whole():
+    assert instances()[1:6] == [
+        ("xcol", ("bl", "blb", "d", "we", "wlen", "pre_b", "q", "vdd", "vss"), "sram_column"),
+        ("xdrv", ("vdd", "vss", "vss", "vss", "vdd", "wlen", "wl0", "wl1", "wl2", "wl3", "vdd", "vdd_wl", "vss"),
+         "sram_wldriver"),
+        ("xstrapleft", ("wl0", "vdd", "vss"), "sram_strap"),
+        ("xstrapmiddle", ("wl0", "vdd", "vss"), "sram_strap"),
+        ("xstrapright", ("wl0", "vdd", "vss"), "sram_strap")]
 
 
-def test_row_0_carries_15_columns_2_dummy_columns_and_3_straps():
-    cells = instances()
-    row = [name for name, nets, cell in cells if cell == "wl_load_cell" and nets == ("vdd", "vdd", "wl0", "vdd", "vss")]
-    straps = [name for name, nets, cell in cells if cell == "sram_strap" and nets == ("wl0", "vdd", "vss")]
+def test_the_column_carries_15_rows_and_2_dummy_rows_as_loads():
+    column = {name: nets for name, nets, cell in instances() if cell == "bl_load_cell"}
+    rows = {f"xr{row}": f"wl{row}" if row <= 3 else "vss" for row in range(1, 16)}
+    assert {name: nets[2] for name, nets in column.items()} == {**rows, "xdummy0": "vss", "xdummy1": "vss"}
+    assert all(nets[:2] == ("bl", "blb") and nets[3:] == ("vdd", "vss") for nets in column.values())
+
+
+def test_row_0_carries_15_columns_and_2_dummy_columns_as_loads():
+    row = [name for name, nets, cell in instances() if cell == "wl_load_cell" and nets == ("vdd", "vdd", "wl0", "vdd", "vss")]
     assert row == [f"xc{column}" for column in range(1, 16)] + ["xdummyleft", "xdummyright"]
-    assert len(straps) == 3
-
-
-def test_the_driver_selects_row_0_on_the_column_wlen():
-    cells = {name: (nets, cell) for name, nets, cell in instances()}
-    assert cells["xcol"] == (("bl", "blb", "d", "we", "wlen", "pre_b", "q", "vdd", "vss"), "sram_column")
-    assert cells["xdrv"] == (("vdd", "vss", "vss", "vss", "vdd", "wlen", "wl0", "wl1", "wl2", "wl3", "vdd", "vdd_wl",
-                              "vss"), "sram_wldriver")
 
 
 def test_the_deck_holds_no_other_instance():
     cells = [cell for _, _, cell in instances()]
-    assert len(cells) == 16 + 2 + 15 + 2 + 3 + 2
-    assert cells.count("sram_bitcell") == 18 and cells.count("wl_load_cell") == 17 and cells.count("sram_strap") == 3
-    assert cells.count("sram_column") == 1 and cells.count("sram_wldriver") == 1
+    assert len(cells) == 1 + 1 + 1 + 3 + 17 + 17
+    assert cells.count("sram_bitcell") == 1 and cells.count("bl_load_cell") == 17 and cells.count("wl_load_cell") == 17
 
 
 # post script
@@ -88,7 +86,7 @@ def table(first_fail, levels=None):
             written = step < last
             q = VDD * (1 - transition if written else transition)
             q = levels.get((transition, step), q)
-            lines.append(f"{transition} {step} {VDD - step * 0.01:.4g} {VDD * transition:g} {q:.6g}")
+            lines.append(f"{transition} {step} {VDD - step * 0.01:.4g} {VDD * transition:g} {q:.6g} {q:.6g}")
     return "\n".join(lines) + "\n"
 
 
@@ -145,7 +143,7 @@ def test_post_fails_when_no_step_fails(tmp_path):
     last = round(VDD / 0.01)
     text = table((26, last))
     lines = text.splitlines()
-    lines[-1] = f"1 {last} 0 {VDD:g} 0"
+    lines[-1] = f"1 {last} 0 {VDD:g} 0 0"
     (tmp_path / "wlvm_steps.txt").write_text("\n".join(lines) + "\n")
     done, names, _ = post(tmp_path)
     assert done.returncode != 0 and names == []
@@ -210,27 +208,43 @@ def dc_margins(folder):
             "1to0": simulator.printed(stdout, "margin_1to0") * 1000}
 
 
+def bench_circuit(folder, name, replace=(), search=False):
+    """The deck's circuit on the extracted cells as folder/name, with (old, new) text replaced.
+
+    With search, the deck's own control script follows the circuit. Returns the lines of that script.
+    """
+    text = DECK.read_text()
+    for old, new in replace:
+        if text.count(old) != 1:
+            pytest.fail(f"the deck holds '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    circuit, _, rest = text.partition("\n.control\n")
+    includes = [f".include {path}" for path in netlists()]
+    (folder / name).write_text("\n".join([
+        "wlvm bench on the extracted cells",
+        f".lib {simulator.models()} mos_{CORNER}", ".temp 27", f".param vdd={VDD}", *includes,
+        *circuit.splitlines()[1:], *([".control", rest.partition("\n.endc")[0], ".endc"] if search else []),
+        ".end", ""]))
+    return rest.partition("\n.endc")[0].splitlines()
+
+
+def step_commands(control, transition, step):
+    """One step of the deck's search as control lines that print its read-back, with the deck's own tran."""
+    tran = [line.strip() for line in control if line.strip().startswith("tran ")]
+    if len(tran) != 1:
+        pytest.fail("the deck's search has no single tran")
+    return [f"alterparam start = {transition}", "reset", "op", "let sample = v(sample)", "set sample = $&sample",
+            "let stop = v(sample) + 50p", "set stop = $&stop", f"alter vdrop dc = {step * 0.01:.2f}", tran[0],
+            "meas tran readback find v(q) at=$sample", f"echo readback_{transition}_{step} = $&readback"]
+
+
 def bench_read_backs(folder, points):
     """Read-back of the bench's circuit at each (transition, step), in one ngspice run."""
-    text = DECK.read_text()
-    circuit, _, rest = text.partition("\n.control\n")
-    control = rest.partition("\n.endc")[0].splitlines()
-    tran = [line.strip() for line in control if line.strip().startswith("tran ")]
-    measure = [line.strip().replace(" > /dev/null", "") for line in control
-               if line.strip().startswith("meas tran readback ")]
-    if len(tran) != 1 or len(measure) != 1:
-        pytest.fail("the deck's search has no single tran and read-back measure")
-    includes = [f".include {path}" for path in netlists()]
-    (folder / "bench.cir").write_text("\n".join([
-        "wlvm bench on the extracted cells, single steps",
-        f".lib {simulator.models()} mos_{CORNER}", ".temp 27", f".param vdd={VDD}", *includes,
-        *circuit.splitlines()[1:], ".end", ""]))
-    commands = []
-    for transition, step in points:
-        commands += [f"alterparam start = {transition}", "reset", f"alter vdrop dc = {step * 0.01:.2f}",
-                     tran[0], measure[0], f"echo readback_{transition}_{step} = $&readback"]
+    control = bench_circuit(folder, "bench.cir")
+    commands = [line for point in points for line in step_commands(control, *point)]
     stdout = simulator.run(folder, "bench.cir", commands)
     return {point: simulator.printed(stdout, f"readback_{point[0]}_{point[1]}") for point in points}
+
 
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
@@ -267,6 +281,43 @@ def test_nothing_is_written_at_vdd_wl_zero(simulated):
         assert wlvm.decide(results["read_backs"][(transition, LAST_STEP)], VDD) == transition, name
 
 
+# timing from the pulses
+# The stop and sample times follow the write and read pulses, so that the rated pulse can
+# replace the planning one. With the old fixed sample time a 1.5 ns write pulse put the sample
+# inside the read.
+
+LONG_PULSE = "write_pulse=1.5n"
+
+
+def test_q_is_sampled_after_wlen_falls_at_a_long_write_pulse(tmp_path):
+    control = bench_circuit(tmp_path, "bench.cir", [
+        ("write_pulse=0.5n", LONG_PULSE), (".save v(xcut.q) v(q)", ".save v(wlen) v(xcut.q) v(q)")])
+    level = VDD / 2
+    stdout = simulator.run(tmp_path, "bench.cir", [
+        *step_commands(control, 0, 0),
+        *(f"meas tran {edge}{count} when v(wlen)={level} {edge}={count}" for count in (1, 2) for edge in ("rise", "fall")),
+        "meas tran wlen_at_sample find v(wlen) at=$sample",
+        "let write_ns = (fall1 - rise1) * 1e9", "let read_ns = (fall2 - rise2) * 1e9",
+        "let margin_ns = ($sample - fall2) * 1e9", "print write_ns", "print read_ns", "print margin_ns"])
+    assert simulator.printed(stdout, "write_ns") == pytest.approx(1.5, abs=0.01)
+    assert simulator.printed(stdout, "read_ns") == pytest.approx(1.0, abs=0.01)
+    assert simulator.printed(stdout, "margin_ns") > 0.1
+    assert abs(simulator.printed(stdout, "wlen_at_sample")) < 0.01
+    assert wlvm.decide(simulator.printed(stdout, "readback_0_0"), VDD) == 1
+
+
+def test_both_transitions_give_a_figure_at_a_long_write_pulse(tmp_path, simulated):
+    # A longer write can only write more, so each transition keeps at least its recorded figure.
+    bench_circuit(tmp_path, "bench.cir", [("write_pulse=0.5n", LONG_PULSE)], search=True)
+    simulator.run(tmp_path, "bench.cir")
+    figures = wlvm.bench_figures(tmp_path, VDD)
+    results = simulated()
+    print(figures)
+    for transition in wlvm.TRANSITIONS:
+        name = f"wlvm_{transition}_mv"
+        assert results["recorded"][name] <= figures[name] <= results["dc"][transition]
+
+
 @pytest.mark.parametrize("transition", wlvm.TRANSITIONS)
 def test_the_bench_lies_within_the_distance_below_the_dc_margin(simulated, transition):
     results = simulated()
@@ -277,7 +328,7 @@ def test_the_bench_lies_within_the_distance_below_the_dc_margin(simulated, trans
 
 # mismatch draws of the cell under test
 # Draws follow netlist order, so the first instance of the deck must draw exactly what a lone
-# cell draws at the same seed, while the next cell draws its own.
+# cell draws at the same seed, and the same cell placed second draws other values.
 
 SEED = 5
 
@@ -305,10 +356,11 @@ def test_the_cell_under_test_draws_what_a_lone_cell_draws(tmp_path):
     circuit = DECK.read_text().partition("\n.control\n")[0].splitlines()[1:]
     lone = ["xcut bl blb wl0 vdd vss sram_bitcell", "vdd vdd 0 {vdd}", "vss vss 0 0", "vbl bl 0 {vdd}",
             "vblb blb 0 {vdd}", "vwl wl0 0 0"]
-    for name in ("deck", "lone"):
+    for name in ("deck", "lone", "second"):
         (tmp_path / name).mkdir()
-    in_deck = draws(tmp_path / "deck", circuit, ["xcut", "xr1"])
-    half = len(in_deck) // 2
-    cut, neighbour = in_deck[:half], in_deck[half:]
+    cut = draws(tmp_path / "deck", circuit, ["xcut"])
     assert draws(tmp_path / "lone", lone, ["xcut"]) == cut
-    assert all(value != 0 for value in cut) and cut != neighbour
+
+    # placed after another cell, the same cell draws other values
+    second = draws(tmp_path / "second", ["xother bl blb wl0 vdd vss sram_bitcell", *lone], ["xcut"])
+    assert all(value != 0 for value in cut) and second != cut

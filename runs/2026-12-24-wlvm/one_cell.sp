@@ -80,7 +80,7 @@ bvdd_wl vdd_wl 0 v = {vdd} - v(drop) * v(window)
 .control
 let supply = @vdd[dc]
 let last = floor(supply / 0.01 + 0.5)
-echo "transition step vdd_wl restored q" > wlvm_steps.txt
+echo "transition step vdd_wl restored stored q" > wlvm_steps.txt
 let transition = 0
 while transition lt 2
   alterparam start = $&transition
@@ -93,8 +93,9 @@ while transition lt 2
     alter vdrop dc = $&drop
     tran 5p 8.25n 0 50p
     meas tran restored find v(xcut.q) at=0.5n > /dev/null
+    meas tran stored find v(xcut.q) at=8.2n > /dev/null
     meas tran readback find v(q) at=8.2n > /dev/null
-    echo "$&transition $&step $&level $&restored $&readback" >> wlvm_steps.txt
+    echo "$&transition $&step $&level $&restored $&stored $&readback" >> wlvm_steps.txt
     set readback = $&readback
     setplot const
     destroy all
