@@ -1,4 +1,4 @@
-"""Per-sample WLVM figures of a signoff run of the wlvm bench, as CSV: python collect.py SPEC_FOLDER > row.csv"""
+"""Per-sample WLVM figures of a signoff run of the wlvm bench, as CSV: python collect.py SPEC_FOLDER [BENCH] > row.csv"""
 
 import re
 import sys
@@ -20,11 +20,11 @@ def values(path, names):
     return found
 
 
-def main(folder):
-    runs = sorted(Path(folder, "wlvm").glob("sf_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+def main(folder, bench="wlvm"):
+    runs = sorted(Path(folder, bench).glob("sf_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not runs:
-        raise SystemExit(f"no sf samples under {folder}/wlvm")
-    print("# written by runs/2026-12-24-wlvm-bench/collect.py from a signoff run of the wlvm bench")
+        raise SystemExit(f"no sf samples under {folder}/{bench}")
+    print(f"# written by runs/2026-12-24-wlvm-bench/collect.py from a signoff run of the {bench} bench")
     print("seed," + ",".join(FIGURES + STEPS))
     for run in runs:
         figures = values(run / "post.log", FIGURES)
@@ -34,4 +34,4 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1])
+    main(*sys.argv[1:3])
