@@ -4,6 +4,11 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/sram16x16.toml
 
+# signoff shares its cores out among the [[fault]] entries, so with one job per core the
+# pull-up fault reruns its 40 wlvm samples on one core while the other idles (run
+# 2026-12-24-ci-phases). Two jobs per core keep every core busy through the fault runs.
+JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+
 .PHONY: all cells extracted test pytest signoff pending clean
 
 all: cells
@@ -23,13 +28,15 @@ extracted: cells
 
 # signoff exits 0 on PASS and OPEN, so an open item fails nothing here but stays in pending
 test: extracted pytest
-	@signoff run $(CONFIG); verdict=$$?; $(MAKE) --no-print-directory pending; exit $$verdict
+	@signoff run $(CONFIG) -j $(JOBS); verdict=$$?; $(MAKE) --no-print-directory pending; exit $$verdict
 
+# Two workers, one test file each: a file's module fixtures simulate once per worker that
+# takes any of its cases, and the slice tests alone take about 26 s.
 pytest: $(VENV)/installed
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n 2 --dist loadfile
 
 signoff: cells
-	signoff run $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -13,8 +13,8 @@ written from the same size table (`heavel/cells/sizes.py`).
     make        # builds every layout, schematic and LEF into build/ and prints the bitcell's figures
     make test   # extracts the cells, runs the tests, then the whole sign-off, then prints the open items
 
-`make` sets up a virtual environment in `.venv` with laygo2, klayout, numpy, matplotlib and
-pytest. The machine must have ngspice, Magic, Netgen, KLayout, the IHP SG13G2 kit under
+`make` sets up a virtual environment in `.venv` with laygo2, klayout, numpy, matplotlib,
+pytest and pytest-xdist. The machine must have ngspice, Magic, Netgen, KLayout, the IHP SG13G2 kit under
 `$PDK_ROOT`, and the `signoff` command.
 
 ## Sign-off
@@ -38,7 +38,7 @@ that is never edited.
 | `heavel/slice.py` | write, read and bit-line times and wrong bits from the column-slice bench |
 | `heavel/wlvm.py` | the documented WLVM search on pass and fail tables, and the wlvm bench's figures |
 | `heavel/wrdata.py`, `heavel/post.py` | reading ngspice tables and the frame of the benches' post scripts |
-| `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells; `benches/planning/` holds the earlier schematic decks |
+| `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells, the generator of the wlvm deck's load cells; `benches/planning/` holds the earlier schematic decks |
 | `heavel/checks/` | our own checks |
 | `heavel/views/` | LEF writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
