@@ -1,108 +1,90 @@
 CI budget
 =========
 
-CI must finish within 60 minutes on a machine with 2 cores, so the whole run must stay under
-about 100 CPU minutes. Each item below is entered by the issue that adds it, with its
-measured CPU time and the run that measured it. Every ngspice run started by signoff uses
-one thread (run 2026-12-23-ci-budget), so a bench costs its wall time per run.
+CI must finish within 60 minutes on a machine with 2 cores. Runs here differ by up to 30% in
+speed, so the CPU that CI may use is the 60 minutes times the cores that a 2-core run keeps
+busy, less that 30%. At 1.4 busy cores that was 65 CPU minutes. The 2-core run of run
+2026-12-24-ci-phases keeps 1.89 cores busy, which allows about 85 CPU minutes. Each item below
+is entered by the issue that adds it, with its measured CPU time and the run that measured
+it. Every ngspice run started by signoff uses one thread (run 2026-12-23-ci-budget).
+
+The whole run
+-------------
+
+The figures are from the clean-clone ``.ci/run`` of commit 7e00ec9 under ``taskset -c 0,1``,
+timed phase by phase by a sampler (run 2026-12-24-ci-phases). The CPU of each item is that of
+its own processes. The sampler misses processes that lived less than half a second, so the
+items add up to about 91% of the whole.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 12 12 36
+   :widths: 46 10 10 34
 
    * - Item
      - Runs
      - CPU (min)
-     - Measured in
-   * - venv set-up, cell build
-     - 
-     - 0.5
-     - run 2026-12-23-ci-budget (the rest of the 2.1 CPU minutes of the whole run)
-   * - pytest (163 cases, 15 ngspice runs among them)
-     - 
-     - 0.34
-     - run 2026-12-23-ci-budget
-   * - drc of bitcell and strap
-     - 
+     - Notes
+   * - venv set-up, cell build, extraction for the tests
+     -
+     - 0.23
+     - one core only, 16.6 s of wall time
+   * - pytest, 473 cases on two workers
+     -
+     - 0.81
+     - the slice tests hold one core for their last 21 s
+   * - drc of every cell
+     -
      - 0.18
-     - run 2026-12-23-ci-budget
-   * - lvs, pex, lef, rebuilt
-     - 
-     - 0.10
-     - run 2026-12-23-ci-budget
-   * - hold, 5 corners
-     - 5
-     - 0.05
-     - run 2026-12-23-ci-budget
-   * - read, 5 corners
-     - 5
-     - 0.05
-     - run 2026-12-23-ci-budget
-   * - leakage, tt
-     - 1
-     - 0.03
-     - run 2026-12-23-ci-budget
-   * - read SNM mismatch row, 40 samples at 5 corners
-     - 200
-     - 0.9
-     - run 2026-12-23-ci-budget
-   * - pytest, added with the column slice (test_slice with 3 ngspice runs, test_column, test_templates)
-     - 
-     - 0.6
-     - run 2026-12-24-column-slice (246 cases in 56 s in all)
-   * - extraction for the tests (``make extracted``)
-     - 
-     - 0.08
-     - run 2026-12-24-column-slice
-   * - drc, lvs, pex, lef of the column slice
-     - 
-     - 0.05
-     - run 2026-12-24-column-slice (0.32 for all three cells)
+     -
+   * - lvs, pex, lef, rebuilt, lock
+     -
+     - 0.02
+     -
+   * - hold and read at 5 corners, leakage at tt, read SNM mismatch row (40 samples at 5 corners)
+     - 211
+     - 0.34
+     -
    * - slice, 5 corners at 1.08 V
      - 5
-     - 0.7
-     - run 2026-12-24-column-slice (42 CPU s)
-   * - pytest, added with the row driver and the WLVM search (test_wldriver, test_wlvm,
-       test_wlvm_bench with 3 ngspice runs, test_wl_load, test_wlvm_study)
-     - 
-     - 0.25
-     - run 2026-12-24-wlvm-bench (159 cases in 15 CPU-s)
-   * - extraction of strap and row driver for the tests (``make extracted``)
-     - 
-     - 0.05
-     - run 2026-12-24-wlvm-bench
-   * - drc, lvs, pex, lef of the row driver
-     - 
-     - 0.05
-     - run 2026-12-24-wlvm-bench
-   * - wlvm row, 40 samples at sf, both transitions (2150 steps)
+     - 0.53
+     -
+   * - wlvm row, 40 samples at sf, both transitions (2147 steps)
      - 40
-     - 33
-     - run 2026-12-24-wlvm-bench (the whole signoff run took 62 CPU minutes; the wlvm row's
-       share is set by its steps, at 0.91 CPU-s a step)
-   * - fault pullup_doubled: rebuild, extraction and the wlvm row again (1733 steps, not caught)
+     - 6.6
+     - about 10 CPU-s a sample (run 2026-12-24-wlvm-trim)
+   * - fault pullup_doubled: rebuild, extraction and the wlvm row again (1736 steps, not caught)
      - 40
-     - 26
-     - run 2026-12-24-wlvm-bench, as above
-   * - fault min_update_reversed: the search's unit tests on a patched copy
-     - 
+     - 5.2
+     -
+   * - fault min_update_reversed: the search's unit tests on a patched copy, and the clean run
+     -
      - 0.02
-     - run 2026-12-24-wlvm-bench
+     -
    * - whole ``.ci/run``
-     - 
-     - 59.4
-     - run 2026-12-24-wlvm-bench (2547 s of wall time and 59.4 CPU minutes on 2 cores with
-       ``taskset -c 0,1``, 976 s and 62.4 CPU minutes on 6 cores)
+     -
+     - 15.5
+     - 492 s of wall time, 1.89 cores busy
 
-The wlvm row and its pull-up fault cost more than the plan's 12 to 25 CPU minutes for the
-row, because a step costs about 0.9 CPU-s and a sample runs about 54 steps. We have cut the
-step from three 2.5 ns cycles to two shorter ones and carried the far cells of the row as
-their access devices (run 2026-12-24-wlvm-load), which together halved it. The pull-up fault
-reruns the whole row because it is not caught, so each landing pays for the row twice. The
-two items are shares of one signoff run by step count, and machines differ by up to 30% from
-run to run, so the column adds up to a little more than the whole run measured on 2 cores.
+The wlvm bench
+--------------
 
-The plan's estimates for the parts not built yet (correlation, pattern and the other faults)
-are in the architecture's budget table. They add up to well over the cap, so each of them is
-entered here with its measured time when it lands, and the pattern row is timed on the
-extracted macro before its corners are added.
+One sample of the wlvm bench without mismatch cost 31.3 CPU-s in ``signoff sim`` before its
+idle cells were cut to capacitor loads and its step shortened, and costs 10.6 to 11.3 CPU-s
+now, of which ngspice takes 8.6 s (28.0 s before) and signoff's extraction of the four cells
+the rest (run 2026-12-24-wlvm-trim). The cost follows the devices that are evaluated at each
+time point, and 81 devices must stay whole (the cell under test, the column slice, the row
+driver and the straps). A step takes about 108 time points, most of them at the source edges.
+
+Where the second core goes
+--------------------------
+
+signoff gives each of its fault entries the cores divided by the number of entries. With one
+job per core, the pull-up fault reran its 40 samples on one core while the other idled for
+992 s of the 1795 s run before this change (1.39 cores busy). ``make test`` now runs
+``signoff run`` with twice as many jobs as cores, and pytest on two workers. What still holds
+one core alone is the venv set-up, the cell build and the extraction (17 s), the end of the
+pytest run (21 s) and the end of the slice bench (5 s).
+
+The parts not built yet (pattern row and its narrowed-access fault, correlation, the macro's
+layout checks and the VDD_WL short fault) are each entered here with their measured time when
+they land. The pattern row is timed on the extracted macro before its corners are added.

@@ -3,14 +3,16 @@ Design review
 
 The document Design review of the release 0.1 architecture records nine findings against the
 plan, each a case in ordinary operation, at limits or against the CI budget in which the plan
-as first written would have failed, and three more (R10 to R12) from its review of the changed
-plan (second turn). The plan (Heavel architecture) now carries every fix. The table below
+as first written would have failed, three more (R10 to R12) from its review of the changed
+plan (second turn), and five (R13 to R17) from its review of the macro floorplan and the CI
+budget (third turn). The plan (Heavel architecture) now carries every fix. The table below
 gives, for each finding, the test or run that shows the fix and whether it exists yet.
 
 At this point the project has its technology setup, primitives, hand model, the bitcell and
 strap through sign-off (DRC, LVS, extraction and LEF), the hold, read and leakage benches
 on the extracted bitcell, the column slice with its bench, the row driver, the WLVM search and
-the wlvm bench. So R1, R2, R4, R5, R6, R10 and R12 have something built.
+the wlvm bench, and the wlvm bench has been cut to its load cells. So R1, R2, R4, R5, R6,
+R10, R12, R13, R14 and R16 have something built.
 
 Findings
 --------
@@ -185,6 +187,68 @@ Findings
      - Built. sram_wldriver (four rows' NAND3 and final inverters) passes drc, lvs, pex and
        lef, and the wlvm bench writes through its extracted netlist. The predecoders are
        sources until the macro.
+   * - R13
+     - Cost follows devices times time points. With the cell under test, the column slice,
+       the row driver and the straps whole (81 devices) and the idle cells as access
+       devices, a wlvm sample still costs about 34 CPU-s, and the budget table, entered at
+       its aims, hid a total near 105 to 113 CPU minutes.
+     - high
+     - Every item is entered at its measured or modelled floor. The idle cells become
+       capacitor loads where the bit-line and word-line delays stay within 5% at nominal and
+       lowered VDD_WL, and the macro's benches are added only once the measured total fits.
+     - The bench-cost issue's validation run and budget table.
+     - Built. The idle rows and the far cells of row 0 are linear capacitors written from
+       the extracted bitcell. Against whole cells the word-line delay, the write's bit-line
+       pull-down and the read's bit-line fall move by at most 2.2% at VDD_WL = VDD and
+       VDD - 250 mV, and over the 40 seeds six 1-to-0 figures drop by one step while the
+       worst stays 200 mV at seed 24 (run 2026-12-24-wlvm-trim). With the shorter step a
+       sample costs about 10 CPU-s.
+   * - R14
+     - At the measured 1.4 busy cores, 80 CPU minutes take 57 minutes on 2 cores, and runs
+       here differ by up to 30%, so one slower run misses the 60-minute limit.
+     - medium
+     - The cap is 65 CPU minutes at 1.4 busy cores, and rises only as far as a 2-core run
+       shows more cores busy (about 85 at 1.9). The bench-cost issue finds where the idle
+       share goes.
+     - The 2-core wall time by phase in the bench-cost issue's closing note.
+     - Built. A sampler times the phases of a 2-core run (run 2026-12-24-ci-phases). Before
+       the change the run took 1795 s at 1.39 busy cores, because signoff gave the pull-up
+       fault one core for its 40 samples. With two signoff jobs per core, pytest on two
+       workers and the trimmed wlvm bench it takes 492 s and 15.5 CPU minutes at 1.89 busy
+       cores.
+   * - R15
+     - The pattern estimate took too few time points. The slice bench takes 91 points a
+       cycle, so 64 cycles take 5840 to 7530 points, and the pattern row costs 19 to 24
+       CPU minutes, with the narrowed-access fault as much again.
+     - medium
+     - The estimate counts points per cycle, and the row enters the table only after the
+       first extracted-macro run is timed at ss.
+     - The CPU per cycle of the extracted macro in the macro issue's closing note.
+     - Not built yet. The macro does not exist.
+   * - R16
+     - The wlvm deck's read-back started at 1 ns plus the write pulse, but the run stopped at
+       a fixed 3.75 ns and sampled Q at 3.7 ns. With a 1.5 ns write pulse Q would be sampled
+       0.6 ns into a read that takes about 0.8 ns at sf, the open latch shows 0 for either
+       value, and the 1-to-0 search would never fail.
+     - medium
+     - The stop time and the sample time are derived from the write pulse and a read window,
+       and a test at a 1.5 ns write pulse checks that Q is sampled after WLEN falls.
+     - That test, in the bench-cost issue.
+     - Built. Every edge of a step is derived from the write and read pulses, and the
+       sample comes 0.2 ns after the read's WLEN falls. A test runs one step at a 1.5 ns
+       write pulse (Q sampled after WLEN falls) and the whole search at that pulse (both
+       transitions give a figure, at least the one at 0.5 ns). Each step also records the
+       cell's own node, and the post script fails when Q disagrees with it.
+   * - R17
+     - No closed ntap ring fits inside the row driver's VDD_WL wells. Below the final PMOS
+       there are 0.70 um where a contacted ntap needs 0.90 um, so a ring would push the
+       stack past four row pitches.
+     - medium
+     - The VDD_WL wells stay tied by the driver's own ntap rows, with LU.a held by the
+       latch-up script, and the macro's ntap ring is an n-well annulus on VDD around the
+       ptap ring, at least NW.b1 from every VDD_WL well.
+     - The macro's n-well check and the guard-ring check on both rings.
+     - Not built yet. The rings, the macro and the latch-up script come in later issues.
 
 Open cases from the second review
 ---------------------------------

@@ -208,11 +208,11 @@ Faults
    * - the documented update takes max in place of min
      - ``tests/faults/wlvm_min_reversed.patch`` on ``heavel/wlvm.py``
      - the search's unit tests on unequal per-cell tables
-     - caught: 12 of 74 tests fail
+     - caught: 12 of 78 tests fail
    * - the pull-up doubled, 0.15 to 0.30 um
      - ``tests/faults/pullup_doubled.patch`` on ``heavel/cells/sizes.py``
      - spec:wlvm_sf
-     - not caught: the worst wlvm_mv is 150 mV (seed 39), still above 100 mV
+     - not caught: the worst wlvm_mv is 150 mV (seed 39), still above 100 mV (clean-clone CI run of run 2026-12-24-ci-phases, the same worst as before the loads were cut)
 
 The pull-up fault is not caught, as design review R1 expected from the planning run (170 mV
 with a 1 ns pulse on one schematic cell). The kit's 0.30 um PMOS gives only about 40% more

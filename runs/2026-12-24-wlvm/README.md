@@ -133,3 +133,10 @@ the same column, with a different driver.
 - The rated pulse, which is not set yet, and any corner other than sf or supply other than 1.2 V.
 - An "rc" extraction of the word line.
 - Three jobs. The study ran with two, the most ngspice runs allowed at a time.
+
+## Later change to the deck
+
+Since run 2026-12-24-wlvm-trim the post script `benches/wlvm.py` also reads the cell's own node
+at the sample time and fails when Q disagrees with it. `one_cell.sp` now writes that column
+too. Its search and timing are unchanged, and the figures above were made before the change;
+the deck has not been run again since.
