@@ -110,6 +110,8 @@ ahead of the loads) and the step is shorter, so those moves mix three causes.
 | the same, after | 8.6 |
 | `signoff sim signoff/sram16x16.toml wlvm --corner sf --samples 0`, before (core 3, other runs going) | 31.3 |
 | the same, after, three runs | 10.6, 10.9, 11.3 |
+| `signoff sim` as above on an idle machine (core 5, load average 0.07), before, in a clone of a971bda | 29.9 |
+| the same, after, three runs | 10.7, 10.9, 11.1 |
 | 40 samples after, `-j 1`, 2147 steps, with other runs on the machine | 409 |
 
 A step of the trimmed bench takes about 108 time points against 147 before. The same deck
