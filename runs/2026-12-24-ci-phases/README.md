@@ -68,4 +68,6 @@ The wlvm bench itself was cut to a third of its CPU in the same change (run
 ## Not run
 
 - A machine that has only 2 cores. Both runs are 2 cores of this one by `taskset`.
-- More than one run of each, so the spread between runs is not measured here.
+- More than two runs of the change. A second clean-clone run of commit 24467e1, which differs
+  from 7e00ec9 in documents only, took 559 s and 17.5 CPU minutes at 1.88 busy cores, 13% more
+  than the first, and ended with the same verdict.
