@@ -3,16 +3,15 @@
 import argparse
 import difflib
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "planning"))
+import spice  # noqa: E402
 NETLIST = ROOT / "build" / "extracted" / "sram_bitcell.spice"
 DECK = ROOT / "benches" / "wlvm.sp"
 
@@ -27,10 +26,8 @@ HELD = {"q": "VSS", "qb": "VDD"}
 # The access devices are charged over the full swing at the corner of the wlvm row. Their
 # charge at the other corners differs by a few percent of a device, which is well under 1% of
 # a bit line or a word line.
-KIT = "ihp-sg13g2"
 CORNER = "sf"
 VDD = 1.2
-NGSPICE_MINUTES = 2
 
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?(meg|[tgkmunpfa])?", re.IGNORECASE)
 
@@ -160,50 +157,18 @@ def charge_deck(models, points):
     return "\n".join([*circuit, ".end", ""]), commands
 
 
-def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LoadError("PDK_ROOT is not set")
-    folder = Path(root) / KIT / "libs.tech" / "ngspice"
-    for path in (folder / ".spiceinit", folder / "models" / "cornerMOSlv.lib"):
-        if not path.is_file():
-            raise LoadError(f"no {path}")
-    return folder
-
-
 def charges(points):
     """Charge in coulombs that each swept terminal takes over the swing, from one ngspice run."""
-    executable = shutil.which("ngspice")
-    if executable is None:
-        raise LoadError("ngspice is not on PATH")
-    kit = kit_folder()
-    with tempfile.TemporaryDirectory() as folder:
-        shutil.copyfile(kit / ".spiceinit", Path(folder) / ".spiceinit")
-        circuit, commands = charge_deck(kit / "models" / "cornerMOSlv.lib", points)
-        (Path(folder) / "charge.sp").write_text(circuit)
-        (Path(folder) / "run.sp").write_text("\n".join([
-            "charge run", ".control", "set num_threads=1", "source charge.sp", *commands, "quit", ".endc", ".end", ""]))
-        try:
-            done = subprocess.run([executable, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                  env=dict(os.environ, PDK=KIT), timeout=NGSPICE_MINUTES * 60)
-        except subprocess.TimeoutExpired:
-            raise LoadError(f"ngspice had not finished the charge run after {NGSPICE_MINUTES} minutes") from None
-    if done.returncode != 0:
-        raise LoadError(f"ngspice failed on the charge run:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
-    printed = {}
-    for line in done.stdout.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[1] == "=" and words[0].startswith("charge"):
-            printed[words[0]] = words[2]
-    found = []
-    for index in range(len(points)):
-        try:
-            value = abs(float(printed[f"charge{index}"]))
-        except (KeyError, ValueError):
-            raise LoadError(f"ngspice printed no charge for device {index + 1} of the charge run") from None
+    try:
+        with tempfile.TemporaryDirectory() as folder:
+            circuit, commands = charge_deck(spice.model_file(), points)
+            stdout = spice.run(folder, "charge", circuit, commands, includes=())
+        found = [abs(spice.printed(stdout, f"charge{index}")) for index in range(len(points))]
+    except spice.SimulationError as error:
+        raise LoadError(f"charge run: {error}") from None
+    for index, value in enumerate(found):
         if not math.isfinite(value) or value == 0:
             raise LoadError(f"ngspice printed a charge of {value} for device {index + 1} of the charge run")
-        found.append(value)
     return found
 
 
@@ -238,8 +203,8 @@ def load_cells(text, held=HELD, measure=charges):
     held_words = " and ".join(f"{node} at {held[node]}" for node in held)
     block = [BEGIN, f"* storage nodes held, {held_words}; each access device is the capacitor that takes",
              f"* its charge over a 0 to {VDD:g} V swing at {CORNER}"]
+    nets = {port.lower(): port for port in PORTS} | {node.lower(): held[node] for node in held}
     for load in LOADS:
-        nets = {port.lower(): port for port in PORTS} | {node.lower(): held[node] for node in held}
         lines = []
         for (owner, name, net), value in zip(owners, values):
             if owner is load:

@@ -229,13 +229,21 @@ def bench_circuit(folder, name, replace=(), search=False):
 
 
 def step_commands(control, transition, step):
-    """One step of the deck's search as control lines that print its read-back, with the deck's own tran."""
-    tran = [line.strip() for line in control if line.strip().startswith("tran ")]
-    if len(tran) != 1:
-        pytest.fail("the deck's search has no single tran")
-    return [f"alterparam start = {transition}", "reset", "op", "let sample = v(sample)", "set sample = $&sample",
-            "let stop = v(sample) + 50p", "set stop = $&stop", f"alter vdrop dc = {step * 0.01:.2f}", tran[0],
-            "meas tran readback find v(q) at=$sample", f"echo readback_{transition}_{step} = $&readback"]
+    """One step of the deck's search as control lines that print its read-back.
+
+    The sample times, the tran and the read-back measure are the deck's own lines.
+    """
+    lines = [line.strip() for line in control]
+    if "op" not in lines or "destroy all" not in lines[lines.index("op"):]:
+        pytest.fail("the deck's search reads no sample times from an operating point")
+    start = lines.index("op")
+    times = lines[start:lines.index("destroy all", start) + 1]
+    tran = [line for line in lines if line.startswith("tran ")]
+    readback = [line.replace(" > /dev/null", "") for line in lines if line.startswith("meas tran readback ")]
+    if len(tran) != 1 or len(readback) != 1:
+        pytest.fail("the deck's search has no single tran and read-back measure")
+    return [f"alterparam start = {transition}", "reset", *times, f"alter vdrop dc = {step * 0.01:.2f}", tran[0],
+            readback[0], f"echo readback_{transition}_{step} = $&readback"]
 
 
 def bench_read_backs(folder, points):
@@ -312,7 +320,6 @@ def test_both_transitions_give_a_figure_at_a_long_write_pulse(tmp_path, simulate
     simulator.run(tmp_path, "bench.cir")
     figures = wlvm.bench_figures(tmp_path, VDD)
     results = simulated()
-    print(figures)
     for transition in wlvm.TRANSITIONS:
         name = f"wlvm_{transition}_mv"
         assert results["recorded"][name] <= figures[name] <= results["dc"][transition]
