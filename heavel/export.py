@@ -264,9 +264,9 @@ def add_rect(design, ports, layer, box, net=None):
         ports[net].append((layer, (left, bottom, right, top)))
 
 
-def flat_layout(design, name):
+def flat_layout(design, name, references=None):
     """A klayout.db Layout with a design flat in one top cell, labelled on its own ports only."""
-    layout = laygo2_layout(design)
+    layout = laygo2_layout(design, references)
     top = layout.cell(name)
     # the primitives' own pins, labels and outlines would become stray ones once flat
     inner = [layout.layer(*gds_layer(layer, purpose)) for layer in ("Metal1", "Metal2", "Metal3")

@@ -22,6 +22,8 @@ MACRO sram_strap
     USE POWER ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER Metal2 ;
+        RECT 0.740 0.000 0.940 1.445 ;
       LAYER Metal1 ;
         RECT 0.000 1.365 1.260 1.525 ;
     END
@@ -31,6 +33,8 @@ MACRO sram_strap
     USE GROUND ;
     SHAPE ABUTMENT ;
     PORT
+      LAYER Metal2 ;
+        RECT 0.320 0.000 0.520 1.445 ;
       LAYER Metal1 ;
         RECT 0.000 -0.080 1.260 0.080 ;
     END
@@ -42,6 +46,10 @@ MACRO sram_strap
         RECT 0.805 0.000 0.965 0.830 ;
       LAYER Metal1 ;
         RECT 0.550 1.075 0.710 1.445 ;
+      LAYER Metal1 ;
+        RECT 0.295 0.060 0.525 0.350 ;
+      LAYER Metal1 ;
+        RECT 0.550 1.075 0.945 1.445 ;
   END
 END sram_strap
 

@@ -315,14 +315,15 @@ def _down(value, step=5):
     return value // step * step
 
 
-def rails_and_word_line(cell, ports, width, height, wl_centre):
+def rails_and_word_line(cell, ports, width, height, wl_centre, word_line="WL"):
     """VSS and VDD rails on the bottom and top edges and the Metal3 word line, as pins across the width.
 
-    The strap draws the same, so the two abut on every one of them.
+    The strap draws the same, so the two abut on every one of them. word_line names the net
+    of the Metal3 line, for a strap whose word line is tied.
     """
     rail = RULES["M1.a"] // 2
     wl_half = (VIA + 2 * RULES["M3.c"]) // 2 + 10
     for layer, net, edges in (("Metal1", "VSS", (0, -rail, width, rail)), ("Metal1", "VDD", (0, height - rail, width, height + rail)),
-                              ("Metal3", "WL", (0, wl_centre - wl_half, width, wl_centre + wl_half))):
+                              ("Metal3", word_line, (0, wl_centre - wl_half, width, wl_centre + wl_half))):
         cell.pin(layer, net, *edges)
         ports[net].append((layer, edges))

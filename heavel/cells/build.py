@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import model
 from ..export import save, write_gds
 from ..views import lef
-from . import bitcell, column, strap, wldriver
+from . import array, bitcell, column, strap, wldriver
 
 
 def cells():
@@ -32,6 +32,10 @@ def build(folder):
             f"* {module.NAME}, written by heavel.cells.build from heavel/cells/sizes.py\n" + block.netlist())
         (folder / "lef" / f"{module.NAME}.lef").write_text(lef.library(lef.macro(
             module.NAME, block.width, block.height, block.ports, block.obstructions(), directions=module.DIRECTIONS)))
+    core = array.Array()
+    save(core.layout(), folder / "gds" / f"{array.NAME}.gds")
+    (folder / "spice" / f"{array.NAME}.spice").write_text(
+        f"* {array.NAME}, written by heavel.cells.build from the tiling in heavel/cells/array.py\n" + core.netlist())
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

@@ -1,15 +1,18 @@
-"""The bitcell's strap: a substrate tie to VSS, the word line carried across, and a small gate capacitor between the rails.
+"""The bitcell's strap: a substrate tie to VSS, the word line carried across, a small gate capacitor between the rails,
+and a VSS and a VDD line in Metal2 that join the rails of every row.
 
 It has the bitcell's height and rails, so it abuts a bitcell on either side. The bitcells'
 word-line contacts reach into it by half a poly pad from each side, so nothing of the strap's
-own lies near its side edges at the word line's height.
+own lies near its side edges at the word line's height. The tied strap of the dummy rows
+is the same cell with its word line dropped onto the VSS line.
 """
 
 from ..export import Drawing
 from ..tech import RULES
-from .bitcell import CONTACT, EAR, HALF, PAD, SITE_WIDTH, rails_and_word_line
+from .bitcell import CONTACT, EAR, HALF, PAD, SITE_WIDTH, VIA, rails_and_word_line
 
 NAME = "sram_strap"
+TIED_NAME = "sram_strap_tied"
 PORTS = ("WL", "VDD", "VSS")
 CAPACITOR_LENGTH = 130
 CAPACITOR_WIDTH = 400  # at most
@@ -18,11 +21,14 @@ TIE_IMPLANT = 250  # half side of the tie's pSD square, for pSD.k
 
 
 class Strap:
-    def __init__(self, bitcell):
+    def __init__(self, bitcell, tied=False):
         self.bitcell = bitcell
+        self.tied = tied
+        self.name = TIED_NAME if tied else NAME
         self.height = bitcell.height
         self.length = CAPACITOR_LENGTH
         self.place()
+        self.place_lines()
 
     def place(self):
         cell, length = self.bitcell, self.length
@@ -49,9 +55,27 @@ class Strap:
         self.width = -(-2 * centre // (2 * SITE_WIDTH)) * 2 * SITE_WIDTH
         self.centre = self.width // 2
 
+    def place_lines(self):
+        # the bitcells' Metal2 word-line pads reach in from both sides
+        reach = self.bitcell.wl_m2[2]
+        left = reach + RULES["M2.b"]
+        right = self.width - reach - RULES["M2.b"]
+        self.vss_line = (left, left + RULES["M2.a"])
+        self.vdd_line = (right - RULES["M2.a"], right)
+        if self.vdd_line[0] - self.vss_line[1] < RULES["M2.b"]:
+            raise ValueError(f"the strap is {self.width} nm wide, too narrow for its VSS and VDD lines")
+
+        # Each via keeps half of V1.b from its rail's edge, so the mirrored row's via stays V1.b away.
+        low = RULES["V1.b"] // 2
+        self.vss_via = (low, low + VIA)
+        self.vdd_via = (self.height - low - VIA, self.height - low)
+        stub = self.centre - self.contact_offset + HALF
+        if sum(self.vss_line) // 2 - VIA // 2 - RULES["V1.c"] > stub:
+            raise ValueError("the VSS line's via does not land on the capacitor's source")
+
     def layout(self):
         self.ports = {port: [] for port in PORTS}
-        cell = Drawing(NAME)
+        cell = Drawing(self.name)
         width, height, centre, length = self.width, self.height, self.centre, self.length
         cell.box("prBoundary", 0, 0, width, height, "boundary")
 
@@ -76,10 +100,36 @@ class Strap:
         cell.box("Cont", centre - HALF, gate_low, centre + HALF, gate_high)
         cell.box("Metal1", centre - HALF, gate_low - RULES["M1.c1"], centre + HALF, height)
 
-        rails_and_word_line(cell, self.ports, width, height, self.bitcell.wl_centre)
+        # VSS line onto the capacitor's source, VDD line onto the gate's metal
+        for net, (left, right), (low, high) in (("VSS", self.vss_line, self.vss_via), ("VDD", self.vdd_line, self.vdd_via)):
+            x = (left + right) // 2
+            cell.box("Via1", x - VIA // 2, low, x + VIA // 2, high)
+            cell.box("Metal2", left, 0, right, height)
+            cell.box("Metal2", left, 0, right, height, "pin")
+            cell.label("Metal2", net, x, height // 10 * 5)
+            self.ports[net].append(("Metal2", (left, 0, right, height)))
+        x = sum(self.vss_line) // 2
+        low, high = self.vss_via
+        cell.box("Metal1", centre - self.contact_offset - HALF, low - RULES["V1.c1"], x + VIA // 2 + RULES["V1.c"],
+                 high + RULES["V1.c1"])
+        x = sum(self.vdd_line) // 2
+        low, high = self.vdd_via
+        cell.box("Metal1", centre - HALF, min(low - RULES["V1.c1"], gate_low - RULES["M1.c1"]), x + VIA // 2 + RULES["V1.c"],
+                 height)
+
+        word_line = "WL"
+        if self.tied:
+            # dummy rows: the word line goes down onto the VSS line
+            x = sum(self.vss_line) // 2
+            wl = self.bitcell.wl_centre
+            cell.box("Via2", x - VIA // 2, wl - VIA // 2, x + VIA // 2, wl + VIA // 2)
+            word_line = "VSS"
+            del self.ports["WL"]
+        rails_and_word_line(cell, self.ports, width, height, self.bitcell.wl_centre, word_line)
         return cell
 
     def netlist(self):
+        """The strap's subcircuit; the tied strap is the same circuit with WL on VSS."""
         width = (self.channel[1] - self.channel[0]) / 1000
         return "\n".join([
             f".subckt {NAME} {' '.join(PORTS)}",

@@ -5,18 +5,14 @@ from dataclasses import dataclass
 import klayout.db as db
 import laygo2.object
 import laygo2.object.database
-import laygo2.object.grid
 import numpy as np
 
+from ..primitives.tiler import SLOT_CORNER, place, slot_grid  # noqa: F401
 from ..tech import LIBRARY, native_designs
 from ..tech.layers import METALS
 from . import bitcell, strap
 
-NAMES = (bitcell.NAME, strap.NAME)
-
-# the slot corner, in slot widths and heights, that a template's origin lands on
-SLOT_CORNER = {"R0": (0, 0), "MX": (0, 1), "MY": (1, 0), "R180": (1, 1)}
-
+NAMES = (bitcell.NAME, strap.NAME, strap.TIED_NAME)
 
 @dataclass(frozen=True)
 class FixedCell:
@@ -32,7 +28,7 @@ class FixedCell:
 def drawn(size=None):
     """The bitcell and strap generators by cell name, each with the Drawing its layout() returned."""
     bit = bitcell.Bitcell(size)
-    generators = {bitcell.NAME: bit, strap.NAME: strap.Strap(bit)}
+    generators = {bitcell.NAME: bit, strap.NAME: strap.Strap(bit), strap.TIED_NAME: strap.Strap(bit, tied=True)}
     return {name: (generator, generator.layout()) for name, generator in generators.items()}
 
 
@@ -115,10 +111,7 @@ def cell(cells, name):
 
 def placement_grid(widths, height, name="placement_fixed"):
     """A placement grid of columns widths wide, left to right, repeating, and rows height tall."""
-    edges = np.cumsum([0, *widths]).tolist()
-    vertical = laygo2.object.grid.OneDimGrid(name=f"{name}_v", scope=[0, edges[-1]], elements=edges[:-1])
-    horizontal = laygo2.object.grid.OneDimGrid(name=f"{name}_h", scope=[0, height], elements=[0])
-    return laygo2.object.grid.PlacementGrid(name=name, vgrid=vertical, hgrid=horizontal)
+    return slot_grid(widths, [height], name)
 
 
 def grid(cells, name):
@@ -134,23 +127,3 @@ def tile_grid(cells, names):
     if len(heights) != 1:
         raise ValueError(f"cells {', '.join(names)} differ in height ({sorted(heights)} nm) and can't share a row")
     return placement_grid([fixed.width for fixed in row], heights.pop(), "placement_tile")
-
-
-def place(design, instance, grid, mn):
-    """Place instance so that its outline fills slot mn of grid (or shape slots from mn), whatever its transform.
-
-    laygo2 puts the template origin on the grid point, so a cell mirrored about X would hang below
-    its slot and one mirrored about Y would sit left of it. The origin goes to the slot corner that
-    the transform carries it to instead, and the outline is then checked against the slot.
-    """
-    if instance.transform not in SLOT_CORNER:
-        raise ValueError(f"{instance.name}: transform {instance.transform!r} is none of {', '.join(SLOT_CORNER)}")
-    mn = np.asarray(mn)
-    shape = np.array([1, 1]) if instance.shape is None else np.asarray(instance.shape)
-    design.place(instance, grid, mn + np.asarray(SLOT_CORNER[instance.transform]) * shape)
-
-    slot = np.array([grid[mn], grid[mn + shape]])
-    if not np.array_equal(instance.bbox, slot):
-        raise ValueError(f"{instance.name} ({instance.cellname}) covers {instance.bbox.tolist()} nm, "
-                         f"not its slot {slot.tolist()} on {grid.name}")
-    return instance

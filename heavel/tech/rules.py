@@ -22,7 +22,8 @@ RULES = {
     "LU.a": 20000, "LU.b": 20000,
 }
 # area rules, in nm2
-AREAS = {"Act.d": 122_000, "Gat.e": 90_000, "M1.d": 90_000, "M2.d": 144_000, "M3.d": 144_000, "pSD.k": 250_000}
+AREAS = {"Act.d": 122_000, "Gat.e": 90_000, "M1.d": 90_000, "M2.d": 144_000, "M3.d": 144_000, "pSD.k": 250_000,
+         "pSD.l": 250_000}
 
 
 class OffGridError(ValueError):
