@@ -109,6 +109,11 @@ Sign-off
 
 The core is a block of its own in signoff (``row = false``, no LEF). It passes drc on the
 kit's main and extra decks with density off, lvs with its 50 ports and device sizes, and
-pex. The wiring capacitance of one word line and one bit line in the extraction is given in
-the same run's net-capacitance table. A ptap guard ring around the core is left to the
-macro, whose rings enclose it.
+pex. A ptap guard ring around the core is left to the macro, whose rings enclose it.
+
+In the extraction every word line carries 19.71 fF of wiring and every bit line 8.91 to
+9.05 fF (run 2026-12-24-array-core, net-capacitance table). The word lines come out 5.5%
+under the sum of 18 lone bitcells and 3 straps, because in the array a word line couples to
+the rows above and below where the lone cell sees VSS. The bit lines come out 7 to 8% over,
+because a bit line faces the same line of the mirrored neighbouring column 0.64 um away.
+The whole core holds 894 fF of wiring.

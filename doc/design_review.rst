@@ -11,8 +11,8 @@ gives, for each finding, the test or run that shows the fix and whether it exist
 At this point the project has its technology setup, primitives, hand model, the bitcell and
 strap through sign-off (DRC, LVS, extraction and LEF), the hold, read and leakage benches
 on the extracted bitcell, the column slice with its bench, the row driver, the WLVM search and
-the wlvm bench, and the wlvm bench has been cut to its load cells. So R1, R2, R4, R5, R6,
-R10, R12, R13, R14 and R16 have something built.
+the wlvm bench, and the wlvm bench has been cut to its load cells. The array core is built
+from the library's tiler. So R1 to R6, R10, R12, R13, R14 and R16 have something built.
 
 Findings
 --------
@@ -71,7 +71,10 @@ Findings
        stay on the live word lines with only their own BL and BLB at VDD. The schematic
        follows the layout.
      - LVS of sram16x16, and the pattern test on the extracted macro.
-     - Not built yet.
+     - The array core sram_array16x16 is built this way, and its schematic is written from
+       the same tiling. signoff's lvs of the core matches its 1998 devices, dummies included,
+       with BL, BLB and WL of every row and column as ports (run 2026-12-24-array-core).
+       The macro and the pattern test are not built yet.
    * - R4
      - A word line drawn only in GatPoly leaves the bitcell's WL port without metal, so
        signoff's lvs and lef items on sram_bitcell fail and no bench can drive WL.
@@ -94,8 +97,10 @@ Findings
        latch-up script measures LU.a as well as LU.b.
      - signoff drc of sram_bitcell between two straps (the kit's LU.a), LVS of sram16x16,
        and a latch-up script case with an untied well, which must fail.
-     - The bitcell's tie and its drc item are built in this issue. The macro and the
-       latch-up script are not built yet.
+     - The bitcell's tie and its drc item are built. The well-strap rows of the array core
+       put an ntap in every column's strip at the top and the bottom, and the core passes the
+       kit's decks and lvs (run 2026-12-24-array-core). The macro and the latch-up script are
+       not built yet.
    * - R6
      - The documented update keeps the first failing drop. A cell that writes at 1.11 V
        and first fails at 1.10 V scores 100 mV and passes, although the largest drop at
@@ -248,7 +253,10 @@ Findings
        latch-up script, and the macro's ntap ring is an n-well annulus on VDD around the
        ptap ring, at least NW.b1 from every VDD_WL well.
      - The macro's n-well check and the guard-ring check on both rings.
-     - Not built yet. The rings, the macro and the latch-up script come in later issues.
+     - The ptap and ntap rings are library templates, and a helper gives the ntap ring that
+       encloses a ptap ring. Both passed the kit's main and extra decks by hand at two sizes
+       and nested (run 2026-12-24-guard-rings). The macro, its n-well check, the guard-ring
+       check and the latch-up script are not built yet.
 
 Open cases from the second review
 ---------------------------------
