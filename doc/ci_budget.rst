@@ -40,6 +40,11 @@ items add up to about 91% of the whole.
      -
      - 0.02
      -
+   * - array core sram_array16x16: build, drc, lvs and pex, and its tests (tiler, core, guard
+       rings, net capacitance)
+     -
+     - 0.30
+     - entered by the array-core issue, measured apart from the whole run (below)
    * - hold and read at 5 corners, leakage at tt, read SNM mismatch row (40 samples at 5 corners)
      - 211
      - 0.34
@@ -64,6 +69,23 @@ items add up to about 91% of the whole.
      -
      - 15.5
      - 492 s of wall time, 1.89 cores busy
+
+The array core
+--------------
+
+The core's checks were timed by running ``signoff run --only drawn -j 2`` under
+``taskset -c 0,1`` twice with the core and twice with a copy of the configuration that leaves
+it out. The core adds about 10 CPU-s and 4 s of wall time (run 2026-12-24-array-core). Its
+build in ``make`` takes about 2 s, and the new test files (tiler, core, guard rings, net
+capacitance) take 5.5 CPU-s on one core, so the whole change adds about 18 CPU-s.
+
+The clean-clone ``.ci/run`` of commit 77e11f6 under ``taskset -c 0,1`` took 620 s of wall
+time and 19.8 CPU minutes, with 1.92 cores busy by the sampler. The earlier runs of this
+table took 492 and 559 s. The difference is almost all in the wlvm row and the pull-up
+fault, which this change does not touch and which took 494 and 394 CPU-s there against
+about 396 and 312 CPU-s before. It is the run-to-run spread of this machine, not the core.
+One wlvm sample at sf took 11.8 CPU-s in ``signoff sim`` right after, against 10.6 to
+11.3 CPU-s before.
 
 The wlvm bench
 --------------

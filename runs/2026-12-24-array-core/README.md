@@ -52,6 +52,14 @@ cores. Building its GDS and schematic in `make` takes about 2 s on one core.
 The wiring capacitance of the word lines and bit lines in the extraction, and the comparison
 with the sum of the single cells, are in netcap.md of this run.
 
+## The 2-core CI run
+
+The clean-clone `.ci/run` of commit 77e11f6 ran under `taskset -c 0,1` with the sampler of run
+2026-12-24-ci-phases on core 3. It passed (580 tests, SIGNOFF OPEN with the same open items) in
+620 s of wall time and 19.8 CPU minutes by `/usr/bin/time`. ci-phases.txt is the phase table
+that `phases.py` wrote from the sampler's log. `signoff sim signoff/sram16x16.toml wlvm --corner sf
+--samples 2 -j 2` on cores 4 and 5 took 23.6 CPU-s right after, 11.8 CPU-s a sample.
+
 ## Not run
 
 No simulation uses the extracted core yet, no ptap ring is placed around it, and the core has no
