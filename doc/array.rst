@@ -111,6 +111,12 @@ The core is a block of its own in signoff (``row = false``, no LEF). It passes d
 kit's main and extra decks with density off, lvs with its 50 ports and device sizes, and
 pex. A ptap guard ring around the core is left to the macro, whose rings enclose it.
 
+The fault word_lines_grounded draws the live rows' strap columns as the tied strap of the
+dummy rows, which is the short of design review R3 seen from the word-line side. Every word
+line of the layout is then on VSS while the schematic keeps them apart, and lvs of the core
+must fail. A run in a patched copy gave "the ports WL0 and WL1 are shorted (that net is the
+substrate's)" and the same for every other pair.
+
 In the extraction every word line carries 19.71 fF of wiring and every bit line 8.91 to
 9.05 fF (run 2026-12-24-array-core, net-capacitance table). The word lines come out 5.5%
 under the sum of 18 lone bitcells and 3 straps, because in the array a word line couples to

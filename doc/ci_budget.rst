@@ -65,6 +65,10 @@ items add up to about 91% of the whole.
      -
      - 0.02
      -
+   * - fault word_lines_grounded: rebuild of the cells and lvs on a patched copy
+     -
+     - 0.2
+     - entered by the array-core issue, from the 2-core run of its fault commit
    * - whole ``.ci/run``
      -
      - 15.5
