@@ -4,10 +4,12 @@ PY := $(VENV)/bin/python
 BUILD := build
 CONFIG := signoff/sram16x16.toml
 
-# signoff shares its cores out among the [[fault]] entries, so with one job per core the
-# pull-up fault reruns its 40 wlvm samples on one core while the other idles (run
-# 2026-12-24-ci-phases). Two jobs per core keep every core busy through the fault runs.
-JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
+# signoff shares its jobs out among the [[fault]] entries, and the pull-up fault reruns its
+# 40 wlvm samples while the other faults end in seconds. With as many jobs per core as there
+# are fault entries, that fault still gets a job per core (runs 2026-12-24-ci-phases and
+# 2026-12-24-array-core).
+FAULTS := $(shell grep -c '^\[\[fault\]\]' $(CONFIG))
+JOBS ?= $(shell echo $$(( ($(FAULTS) > 0 ? $(FAULTS) : 1) * $$(nproc) )))
 
 .PHONY: all cells extracted test pytest signoff pending clean
 
