@@ -67,8 +67,8 @@ items add up to about 91% of the whole.
      -
    * - fault word_lines_grounded: rebuild of the cells and lvs on a patched copy
      -
-     - 0.2
-     - entered by the array-core issue, from the 2-core run of its fault commit
+     - 0.1
+     - entered by the array-core issue (run 2026-12-24-array-core)
    * - whole ``.ci/run``
      -
      - 15.5
@@ -91,6 +91,13 @@ about 396 and 312 CPU-s before. It is the run-to-run spread of this machine, not
 One wlvm sample at sf took 11.8 CPU-s in ``signoff sim`` right after, against 10.6 to
 11.3 CPU-s before.
 
+The fault word_lines_grounded made three fault entries, and signoff gives each the jobs
+divided by the number of entries. With two jobs per core the pull-up fault then got one job
+and ran for 401 s on one core (767 s in all). ``make test`` now runs ``signoff run`` with as
+many jobs per core as there are fault entries. The run of commit d72e6e2 took 567 s of wall
+time and 18.3 CPU minutes with 1.94 cores busy, and the pull-up fault kept both cores for its
+199 s (run 2026-12-24-array-core).
+
 The wlvm bench
 --------------
 
@@ -106,10 +113,11 @@ Where the second core goes
 
 signoff gives each of its fault entries the cores divided by the number of entries. With one
 job per core, the pull-up fault reran its 40 samples on one core while the other idled for
-992 s of the 1795 s run before this change (1.39 cores busy). ``make test`` now runs
-``signoff run`` with twice as many jobs as cores, and pytest on two workers. What still holds
-one core alone is the venv set-up, the cell build and the extraction (17 s), the end of the
-pytest run (21 s) and the end of the slice bench (5 s).
+992 s of the 1795 s run before the wlvm trim (1.39 cores busy, run 2026-12-24-ci-phases). ``make test``
+now runs ``signoff run`` with as many jobs per core as there are fault entries, and pytest
+on two workers. What still holds one core alone is the venv set-up, the cell build and the
+extraction (18 s in the run of commit d72e6e2), and short ends of the pytest run and the
+slice bench.
 
 The parts not built yet (pattern row and its narrowed-access fault, correlation, the macro's
 layout checks and the VDD_WL short fault) are each entered here with their measured time when

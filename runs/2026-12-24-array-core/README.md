@@ -52,13 +52,26 @@ cores. Building its GDS and schematic in `make` takes about 2 s on one core.
 The wiring capacitance of the word lines and bit lines in the extraction, and the comparison
 with the sum of the single cells, are in netcap.md of this run.
 
-## The 2-core CI run
+## The 2-core CI runs
 
-The clean-clone `.ci/run` of commit 77e11f6 ran under `taskset -c 0,1` with the sampler of run
-2026-12-24-ci-phases on core 3. It passed (580 tests, SIGNOFF OPEN with the same open items) in
-620 s of wall time and 19.8 CPU minutes by `/usr/bin/time`. ci-phases.txt is the phase table
-that `phases.py` wrote from the sampler's log. `signoff sim signoff/sram16x16.toml wlvm --corner sf
---samples 2 -j 2` on cores 4 and 5 took 23.6 CPU-s right after, 11.8 CPU-s a sample.
+Each clean-clone `.ci/run` below ran under `taskset -c 0,1` with the sampler of run
+2026-12-24-ci-phases on core 3, and each passed (580 tests, SIGNOFF OPEN with the open items of
+signoff/pending). The ci-phases files are the phase tables that `phases.py` wrote from the
+sampler's logs. Wall and CPU are from `/usr/bin/time`.
+
+| commit | what it adds | wall (s) | CPU (min) | busy cores |
+|---|---|---|---|---|
+| 77e11f6 | the core, its checks and tests | 620 | 19.8 | 1.92 |
+| 985e59b | the fault word_lines_grounded | 767 | 18.5 | 1.45 |
+| d72e6e2 | `make test` with 3 jobs a core | 567 | 18.3 | 1.94 |
+
+With a third fault entry, signoff gave each fault run 4 // 3 = 1 job, so the pull-up fault
+reran its 40 samples on one core for 401 s while the other idled. The new fault itself took
+5 to 6 CPU-s. `make test` now starts `signoff run` with as many jobs per core as there are fault
+entries, and the pull-up fault got both cores again (199 s).
+
+`signoff sim signoff/sram16x16.toml wlvm --corner sf --samples 2 -j 2` on cores 4 and 5 took
+23.6 CPU-s after the first of these runs, 11.8 CPU-s a sample.
 
 ## Not run
 
