@@ -253,8 +253,8 @@ Findings
        latch-up script, and the macro's ntap ring is an n-well annulus on VDD around the
        ptap ring, at least NW.b1 from every VDD_WL well.
      - The macro's n-well check and the guard-ring check on both rings.
-     - The ptap and ntap rings are library templates, and a helper gives the ntap ring that
-       encloses a ptap ring. Both passed the kit's main and extra decks by hand at two sizes
+     - The ptap and ntap rings are library templates, and the function ntap_around gives the
+       ntap ring that encloses a ptap ring. Both passed the kit's main and extra decks by hand at two sizes
        and nested (run 2026-12-24-guard-rings). The macro, its n-well check, the guard-ring
        check and the latch-up script are not built yet.
 

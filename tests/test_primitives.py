@@ -162,9 +162,10 @@ def test_missing_template_is_named():
         template("nokit_mos")
 
 
-def test_drc_case_file_builds_on_the_grid():
-    library = build(CASES / "drc.yaml")
-    assert "inverter" in library.keys()
+@pytest.mark.parametrize("case, cell", [("drc.yaml", "inverter"), ("rings.yaml", "double_ring_w30000_h20000")])
+def test_case_file_builds_on_the_grid(case, cell):
+    library = build(CASES / case)
+    assert cell in library.keys()
     layout = laygo2_layout(library)
     for cell in layout.each_cell():
         for index in layout.layer_indexes():

@@ -224,11 +224,11 @@ def tile(tiling, name, libname=LIBRARY):
                 kind = slot.column_kind if key == "column" else slot.row_kind
                 if kind == "cell" and label(slot) not in found and _pin(instance, net) is not None:
                     found[label(slot)] = _pin(instance, net)
-            count = tiling.columns if key == "column" else tiling.rows
-            missing = sorted(set(range(count)) - set(found))
+            total = tiling.columns if key == "column" else tiling.rows
+            missing = sorted(set(range(total)) - set(found))
             if missing:
                 raise ValueError(f"no part of {key} {missing[0]} has a pin {net}")
-            for index in range(count):
+            for index in range(total):
                 add(f"{net}{index}", found[index])
     for net in tiling.shared_nets:
         pins = [_pin(instance, net) for _, instance in placed if _pin(instance, net) is not None]
