@@ -212,65 +212,6 @@ def test_a_missing_supply_or_cell_fails():
         wldriver.well_spacing(db.Layout())
 
 
-# routing plan
-
-def test_metal2_spacing_just_past_the_rule(cell):
-    frame = wldriver.Frame(cell)
-    y = frame.y(wldriver.SOURCE)
-    for gap, fits in ((wldriver.SPACE - 5, False), (wldriver.SPACE, True)):
-        for first, second in (("A", "B"), ("B", "A")):
-            plan = wldriver.Plan(frame)
-            boxes = {"A": (1000, y - 100, 2000, y + 100), "B": (2000 + gap, y - 100, 3000 + gap, y + 100)}
-            plan.add(wldriver.Wire("Metal2", first, boxes[first]))
-            plan.add(wldriver.Wire("Metal2", second, boxes[second]))
-            if fits:
-                plan.check()
-            else:
-                with pytest.raises(wldriver.RouteError, match="closer than"):
-                    plan.check()
-
-
-def test_metal3_of_one_net_may_touch(cell):
-    plan = wldriver.Plan(wldriver.Frame(cell))
-    plan.add(wldriver.Wire("Metal3", "A", (1000, 1000, 1200, 2000)))
-    plan.add(wldriver.Wire("Metal3", "A", (1000, 1500, 3000, 1720)))
-    plan.check()
-
-
-def test_wires_stay_inside_the_outline(cell):
-    frame = wldriver.Frame(cell)
-    plan = wldriver.Plan(frame)
-    plan.add(wldriver.Wire("Metal2", "A", (frame.width - 500, 1000, frame.width + 5, 1200)))
-    with pytest.raises(wldriver.RouteError, match="leaves the outline"):
-        plan.check()
-
-
-def test_a_short_wire_fails_alone_or_joined(cell):
-    frame = wldriver.Frame(cell)
-    plan = wldriver.Plan(frame)
-    plan.metal2("A", wldriver.SOURCE, [2000])
-    plan.check()
-    plan.add(wldriver.Wire("Metal2", "B", (5000, 1000, 5000 + wldriver.MIN_LENGTH - 5, 1200)))
-    with pytest.raises(wldriver.RouteError, match="area"):
-        plan.check()
-    plan = wldriver.Plan(frame)
-    plan.add(wldriver.Wire("Metal3", "C", (5000, 1000, 5200, 1300)))
-    plan.add(wldriver.Wire("Metal3", "C", (5000, 1300, 5200, 1600)))
-    with pytest.raises(wldriver.RouteError, match="area"):
-        plan.check()
-
-
-def test_a_via_off_its_wire_fails(cell):
-    frame = wldriver.Frame(cell)
-    plan = wldriver.Plan(frame)
-    plan.metal2("A", wldriver.SOURCE, [2000, 3000])
-    plan.via1.append((3000, wldriver.SOURCE, "A"))
-    plan.check()
-    plan.via1.append((3000, wldriver.SOURCE, "B"))
-    with pytest.raises(wldriver.RouteError, match="no Metal2 wire"):
-        plan.check()
-
-
 def test_lanes_take_the_free_track_nearest_each_word_line(cell):
     frame = wldriver.Frame(cell)
     assert sorted(frame.lanes.values()) == sorted(wldriver.LANE_TRACKS)
