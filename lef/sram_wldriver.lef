@@ -103,6 +103,8 @@ MACRO sram_wldriver
     PORT
       LAYER Metal1 ;
         RECT 16.320 4.800 24.480 5.100 ;
+      LAYER Metal3 ;
+        RECT 17.240 0.000 17.440 5.780 ;
     END
   END VDD_WL
   PIN VSS

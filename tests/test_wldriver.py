@@ -4,6 +4,7 @@ import klayout.db as db
 import pytest
 
 from heavel.cells import bitcell, sizes, wldriver
+from heavel.checks import wells
 from heavel.tech import RULES, gds_layer
 
 
@@ -112,11 +113,19 @@ def test_input_lines_span_the_full_height(driver):
 
 
 def test_rails_are_metal1_and_apart(driver):
-    for net in ("VDD", "VDD_WL", "VSS"):
+    for net in ("VDD", "VSS"):
         assert [layer for layer, _ in driver.ports[net]] == ["Metal1"]
     (_, vdd), = driver.ports["VDD"]
-    (_, vdd_wl), = driver.ports["VDD_WL"]
-    assert vdd[2] < vdd_wl[0]
+    shapes = dict(driver.ports["VDD_WL"])
+    assert sorted(shapes) == ["Metal1", "Metal3"]
+    assert vdd[2] < shapes["Metal1"][0]
+
+
+def test_vdd_wl_climbs_to_a_full_height_metal3_line_over_its_rail(driver):
+    shapes = dict(driver.ports["VDD_WL"])
+    left, bottom, right, top = shapes["Metal3"]
+    assert (bottom, top) == (0, driver.height)
+    assert shapes["Metal1"][0] < left < right < shapes["Metal1"][2]
 
 
 def test_every_port_is_labelled_and_nothing_else(drawn):
@@ -125,7 +134,7 @@ def test_every_port_is_labelled_and_nothing_else(drawn):
     for layer in ("Metal1", "Metal2", "Metal3"):
         for shape in top.shapes(drawn.layer(*gds_layer(layer, "label"))).each():
             names.append(shape.text.string)
-    assert sorted(names) == sorted(wldriver.PORTS)
+    assert sorted(names) == sorted(wldriver.PORTS + ("VDD_WL",))
 
 
 def test_lef_size_is_the_outline(driver):
@@ -138,78 +147,7 @@ def test_lef_size_is_the_outline(driver):
 # n-wells
 
 def test_wells_on_the_two_supplies_keep_nw_b1(drawn):
-    spacing = wldriver.check_wells(drawn)
-    assert spacing >= RULES["NW.b1"]
-
-
-def with_well(drawn, box):
-    copy = db.Layout()
-    copy.assign(drawn)
-    copy.cell(wldriver.NAME).shapes(copy.layer(*gds_layer("NWell", "drawing"))).insert(box)
-    return copy
-
-
-def well_edges(drawn):
-    wells = wldriver.supply_wells(drawn)
-    (vdd,), (vdd_wl,) = wells["VDD"], wells["VDD_WL"]
-    return vdd.bbox(), vdd_wl.bbox()
-
-
-def test_a_well_grown_to_1795_nm_fails(drawn):
-    vdd, vdd_wl = well_edges(drawn)
-    grown = with_well(drawn, db.Box(vdd.right + 1795, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
-    assert wldriver.well_spacing(grown) == 1795
-    with pytest.raises(wldriver.WellError, match="1795 nm apart"):
-        wldriver.check_wells(grown)
-    at_limit = with_well(drawn, db.Box(vdd.right + 1800, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
-    assert wldriver.check_wells(at_limit) == 1800
-
-
-def test_vdd_wl_well_touching_a_vdd_tap_fails(drawn):
-    vdd, vdd_wl = well_edges(drawn)
-    bridged = with_well(drawn, db.Box(vdd.right - 5, vdd_wl.bottom, vdd_wl.left + 5, vdd_wl.top))
-    with pytest.raises(wldriver.WellError, match="tied to VDD and VDD_WL"):
-        wldriver.supply_wells(bridged)
-
-
-def test_a_well_with_no_tie_fails(drawn):
-    vdd, vdd_wl = well_edges(drawn)
-    lone = with_well(drawn, db.Box(vdd.right + 200, 0, vdd.right + 1000, 800))
-    with pytest.raises(wldriver.WellError, match="no supply"):
-        wldriver.supply_wells(lone)
-
-
-def supplies(wells):
-    """A layout of n-well boxes, each with an ntap under a Metal1 rail labelled with its supply."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell(wldriver.NAME)
-    for net, (left, bottom, right, top_edge) in wells:
-        x, y = (left + right) // 2, (bottom + top_edge) // 2
-        top.shapes(layout.layer(*gds_layer("NWell", "drawing"))).insert(db.Box(left, bottom, right, top_edge))
-        for layer, half in (("Activ", 200), ("Cont", 80), ("Metal1", 150)):
-            top.shapes(layout.layer(*gds_layer(layer, "drawing"))).insert(db.Box(x - half, y - half, x + half, y + half))
-        top.shapes(layout.layer(*gds_layer("Metal1", "label"))).insert(db.Text(net, x, y))
-    return layout
-
-
-def test_least_spacing_is_taken_in_either_order():
-    vdd = ("VDD", (0, 0, 2000, 2000))
-    near, far = ("VDD_WL", (3900, 0, 5900, 2000)), ("VDD_WL", (0, 4500, 2000, 6500))
-    for order in ((vdd, near, far), (vdd, far, near), (far, near, vdd)):
-        assert wldriver.well_spacing(supplies(order)) == 1900
-
-
-def test_diagonal_spacing_is_euclidean():
-    layout = supplies([("VDD", (0, 0, 2000, 2000)), ("VDD_WL", (3200, 3600, 5200, 5600))])
-    assert wldriver.well_spacing(layout) == pytest.approx(2000)
-
-
-def test_a_missing_supply_or_cell_fails():
-    with pytest.raises(wldriver.WellError, match="no n-well is tied to VDD_WL"):
-        wldriver.well_spacing(supplies([("VDD", (0, 0, 2000, 2000)), ("VDDX", (4000, 0, 6000, 2000))]))
-    with pytest.raises(wldriver.WellError, match="no cell"):
-        wldriver.well_spacing(db.Layout())
+    assert wells.check_wells(drawn) >= RULES["NW.b1"]
 
 
 def test_lanes_take_the_free_track_nearest_each_word_line(cell):

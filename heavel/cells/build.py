@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import model
 from ..export import save, write_gds
 from ..views import lef
-from . import array, bitcell, column, strap, wldriver
+from . import array, bitcell, column, decoder, macro, strap, wldriver
 
 
 def cells():
@@ -36,6 +36,14 @@ def build(folder):
     save(core.layout(), folder / "gds" / f"{array.NAME}.gds")
     (folder / "spice" / f"{array.NAME}.spice").write_text(
         f"* {array.NAME}, written by heavel.cells.build from the tiling in heavel/cells/array.py\n" + core.netlist())
+    top = macro.Macro()
+    blocks = ((decoder, top.floorplan.decoder, "heavel/cells/decoder.py and heavel/cells/sizes.py"),
+              (macro, top, "the blocks in heavel/cells/macro.py"))
+    for module, block, about in blocks:
+        save(block.layout(), folder / "gds" / f"{module.NAME}.gds")
+        (folder / "spice" / f"{module.NAME}.spice").write_text(f"* {module.NAME}, written by heavel.cells.build from {about}\n" + block.netlist())
+    (folder / "lef" / f"{macro.NAME}.lef").write_text(lef.library(lef.macro(
+        macro.NAME, top.width, top.height, top.ports, top.obstructions(), directions=macro.DIRECTIONS)))
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

@@ -37,3 +37,12 @@ WLDRIVER = {
     "final_n": 0.60,
     "final_p": 0.90,
 }
+
+# predecoders, width of one finger; each output is a NAND2 and an inverter, and the inverter
+# drives the gates of four NAND3s of the row driver and a Metal3 line down the driver stack
+DECODER = {
+    "nand_n": 0.60,
+    "nand_p": 0.45,
+    "inverter_n": 0.50,
+    "inverter_p": 0.80,
+}

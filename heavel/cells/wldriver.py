@@ -1,22 +1,19 @@
 """The row driver of four word lines: a NAND3 on VDD per row and a final inverter on VDD_WL."""
 
-import math
 from dataclasses import dataclass
 
-import klayout.db as db
 import laygo2.object
 import laygo2.object.database
 
 from ..export import add_rect, flat_layout
 from ..primitives import NMOS, NTAP, PMOS, PTAP
 from ..primitives.library import load_templates
-from ..primitives.route import HALF, REACH, SPACE, Plan, RouteError, Wire  # noqa: F401
-from ..tech import LIBRARY, RULES, gds_layer, load_grids
+from ..primitives.route import HALF, REACH, SPACE, Plan, Wire
+from ..tech import LIBRARY, RULES, load_grids
 from ..tech.grids import (
-    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_REACH, M2_WIDTH, NWELL_OVERHANG,
+    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_WIDTH, NWELL_OVERHANG,
     RAIL_WIDTH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
 )
-from ..tech.rules import AREAS
 from . import sizes
 
 NAME = "sram_wldriver"
@@ -98,6 +95,9 @@ INPUT_TRACK = {"WLEN": NMOS_BAR, "PB": PMOS_BAR, "PA": PMOS_BAR}
 NAND_TRUNKS = {"WLB": 2, "PB": 3, "PA": 5}
 FINAL_TRUNKS = {"WLB": 1, "WL": 3}
 WLEN_COLUMN = 1
+# VDD_WL leaves its rail for the band through a Metal1 spur and climbs to a Metal3 line on a free
+# column of the first final stage, so that stacked drivers join VDD_WL by abutment
+SUPPLY_COLUMN = 2
 
 class Frame:
     """Columns, tracks and stage origins of the driver in nm, from the bitcell's row pitch."""
@@ -150,6 +150,9 @@ class Frame:
 
     def y(self, track):
         return self.band if track == BAND else CMOS_TRACKS[track]
+
+    def supply_x(self):
+        return self.x(self.final_origin[FINAL_ORDER[0]] + SUPPLY_COLUMN)
 
     def strip_x(self, origin, device, index):
         return self.x(origin + device.column + index) + HALF_PITCH
@@ -237,6 +240,10 @@ def route_all(frame):
         pb_trunks.append(pb)
         wlen_gates.append(gates["WLEN"])
         plan.via1.append((gates["WLEN"], INPUT_TRACK["WLEN"], "WLEN"))
+    supply_x = frame.supply_x()
+    plan.add(Wire("Metal3", "VDD_WL", (supply_x - HALF, 0, supply_x + HALF, height), pin=True))
+    plan.metal2("VDD_WL", BAND, [supply_x])
+    plan.via2.append((supply_x, frame.y(BAND), "VDD_WL"))
     plan.metal2("WLEN", INPUT_TRACK["WLEN"], wlen_gates)
     plan.via2.append((wlen_x, frame.y(INPUT_TRACK["WLEN"]), "WLEN"))
     plan.metal2("PB", BAND, pb_trunks, left=0, pin=True)
@@ -310,6 +317,12 @@ class WordLineDriver:
             rect("Metal1", frame.x(start) if left is None else left, top_rail - RAIL_WIDTH // 2, frame.x(end),
                  top_rail + RAIL_WIDTH // 2, net)
 
+        # VDD_WL spur from the rail to the band, under the Metal3 line's Via2
+        spur_x, cut = frame.supply_x(), RULES["V1.a"] // 2
+        landing = VIA1_LANDING // 2
+        rect("Metal1", spur_x - landing, top_rail, spur_x + landing, frame.band + cut + RULES["V1.c1"])
+        rect("Via1", spur_x - cut, frame.band - cut, spur_x + cut, frame.band + cut)
+
         # devices, rail taps, gate links and jumpers
         rail_track = {"nmos": (BOTTOM_RAIL, SOURCE), "pmos": (PMOS_SOURCE, TOP_RAIL)}
         for row in range(ROWS):
@@ -367,73 +380,3 @@ class WordLineDriver:
     def layout(self):
         """A klayout.db Layout with the driver flat in one top cell, labelled on its ports only."""
         return flat_layout(self.design(), NAME)
-
-
-# n-well spacing
-
-class WellError(ValueError):
-    pass
-
-
-def supply_wells(layout, cell=NAME):
-    """Merged n-well polygons by the supply whose ntap they hold, {VDD: [...], VDD_WL: [...]}.
-
-    A tie is N+ active (outside pSD) in a well, with a contact under a Metal1 shape that carries
-    the supply's label. A well with no tie, or with ties to both supplies, is an error.
-    """
-    top = layout.cell(cell) if layout.has_cell(cell) else None
-    if top is None:
-        raise WellError(f"the layout has no cell {cell}")
-
-    def region(layer):
-        return db.Region(top.begin_shapes_rec(layout.layer(*gds_layer(layer, "drawing"))))
-
-    wells = region("NWell").merged()
-    ties = (region("Activ") & wells) - region("pSD")
-    contacts = region("Cont")
-    metal = region("Metal1").merged()
-    labels = db.Texts(top.begin_shapes_rec(layout.layer(*gds_layer("Metal1", "label"))))
-    found = {}
-    for net in ("VDD", "VDD_WL"):
-        rails = metal.interacting(labels.with_text(net, False))
-        tied = wells.interacting(ties.interacting(contacts.interacting(rails)))
-        found[net] = [polygon for polygon in tied.each()]
-        if not found[net]:
-            raise WellError(f"no n-well is tied to {net}")
-    for polygon in wells.each():
-        owners = [net for net, polygons in found.items() if polygon in polygons]
-        if len(owners) != 1:
-            raise WellError(f"the n-well at {polygon.bbox()} is tied to {' and '.join(owners) or 'no supply'}")
-    return found
-
-
-def _edge_distance(one, other):
-    def point(p, edge):
-        ax, ay, bx, by = edge.p1.x, edge.p1.y, edge.p2.x, edge.p2.y
-        length = (bx - ax) ** 2 + (by - ay) ** 2
-        t = 0 if length == 0 else max(0, min(1, ((p.x - ax) * (bx - ax) + (p.y - ay) * (by - ay)) / length))
-        return math.hypot(p.x - ax - t * (bx - ax), p.y - ay - t * (by - ay))
-    return min(point(one.p1, other), point(one.p2, other), point(other.p1, one), point(other.p2, one))
-
-
-def polygon_distance(one, other):
-    """Least distance in nm between two polygons, 0 where they touch or overlap."""
-    if db.Region(one).interacting(db.Region(other)).count():
-        return 0
-    return min(_edge_distance(a, b) for a in one.each_edge() for b in other.each_edge())
-
-
-def well_spacing(layout, cell=NAME):
-    """Least distance in nm from an n-well on VDD to one on VDD_WL."""
-    wells = supply_wells(layout, cell)
-    return min(polygon_distance(one, other) for one in wells["VDD"] for other in wells["VDD_WL"])
-
-
-def check_wells(layout, cell=NAME):
-    """The well spacing, raising WellError when it is under NW.b1."""
-    # The kit deck can't judge this: its connectivity runs through the transistors' diffusion, so it
-    # takes VDD and VDD_WL for one net here and passed these wells even 1000 nm apart.
-    spacing = well_spacing(layout, cell)
-    if spacing < RULES["NW.b1"]:
-        raise WellError(f"the VDD and VDD_WL n-wells are {spacing:g} nm apart, under NW.b1 = {RULES['NW.b1']} nm")
-    return spacing

@@ -1,0 +1,468 @@
+"""The row decoder: two 2-to-4 predecoders and four row-driver groups of four rows."""
+
+from dataclasses import dataclass
+
+import laygo2.object
+import laygo2.object.database
+
+from ..export import add_rect, flat_layout
+from ..primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP
+from ..primitives.library import load_templates
+from ..primitives.route import HALF, REACH, Plan, Wire
+from ..tech import LIBRARY, RULES, load_grids, native_designs
+from ..tech.grids import (
+    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, RAIL_WIDTH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT,
+    TRACK_RAIL, VIA1_LANDING,
+)
+from . import sizes, wldriver
+
+NAME = "sram_decoder"
+GROUPS = 4
+ADDRESS = ("A0", "A1", "A2", "A3")
+PORTS = ADDRESS + ("WLEN",) + tuple(f"WL{row}" for row in range(GROUPS * wldriver.ROWS)) + ("VDD", "VDD_WL", "VSS")
+DIRECTIONS = {**{pin: "INPUT" for pin in ADDRESS}, "WLEN": "INPUT",
+              **{f"WL{row}": "OUTPUT" for row in range(GROUPS * wldriver.ROWS)}}
+MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+BODY = {"nmos": "VSS", "pmos": "VDD"}
+
+# predecoder: A[1:0] gives PA0 to PA3, A[3:2] gives PB0 to PB3
+PREDECODERS = {"PA": ("A0", "A1"), "PB": ("A2", "A3")}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    kind: str  # nmos or pmos
+    size: str  # key of sizes.DECODER
+    gate: str
+    strips: tuple  # nets of the diffusion strips, left to right
+    column: int  # first gate-pitch column
+
+
+# Layout columns of one predecoder: the input inverters at columns 1 and 5, then a slot of seven
+# columns per output holding the NAND2, its inverter and a free column.
+INPUT_COLUMNS = 8
+SLOT = 7
+INPUT_INVERTERS = (1, 5)
+
+
+def slot(output):
+    return INPUT_COLUMNS + SLOT * output
+
+
+def devices(prefix):
+    """The devices of one predecoder: two input inverters, then a NAND2 and an inverter per output."""
+    low, high = PREDECODERS[prefix]
+    found = []
+    for pin, column in zip((low, high), INPUT_INVERTERS):
+        found += [Device(f"{pin}_n", "nmos", "inverter_n", pin, ("VSS", f"{pin}B"), column),
+                  Device(f"{pin}_p", "pmos", "inverter_p", pin, ("VDD", f"{pin}B"), column)]
+    for output in range(4):
+        first = low if output & 1 else f"{low}B"
+        second = high if output & 2 else f"{high}B"
+        out, nand, series = f"{prefix}{output}", f"{prefix}{output}B", f"{prefix}{output}S"
+        column = slot(output)
+        found += [
+            Device(f"{out}_na", "nmos", "nand_n", first, ("VSS", series), column),
+            Device(f"{out}_nb", "nmos", "nand_n", second, (series, nand), column + 2),
+            Device(f"{out}_pa", "pmos", "nand_p", first, ("VDD", nand), column),
+            Device(f"{out}_pb", "pmos", "nand_p", second, (nand, "VDD"), column + 2),
+            Device(f"{out}_n", "nmos", "inverter_n", nand, ("VSS", out), column + 4),
+            Device(f"{out}_p", "pmos", "inverter_p", nand, ("VDD", out), column + 4),
+        ]
+    return tuple(found)
+
+
+def fingers(device):
+    return list(zip(device.strips, device.strips[1:]))
+
+
+def group_nets(group):
+    """The row driver's ports as group k of the decoder sees them."""
+    rows = [f"WL{group * wldriver.ROWS + row}" for row in range(wldriver.ROWS)]
+    nets = {**{f"PA{row}": f"PA{row}" for row in range(wldriver.ROWS)}, "PB": f"PB{group}", "WLEN": "WLEN",
+            **{f"WL{row}": rows[row] for row in range(wldriver.ROWS)}, "VDD": "VDD", "VDD_WL": "VDD_WL", "VSS": "VSS"}
+    return [nets[port] for port in wldriver.PORTS]
+
+
+def netlist(size=None):
+    size = size or sizes.DECODER
+    length = f"{sizes.LENGTH:g}u"
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for prefix in PREDECODERS:
+        for device in devices(prefix):
+            for index, (left, right) in enumerate(fingers(device)):
+                lines.append(f"X{device.name}_{index} {left} {device.gate} {right} {BODY[device.kind]} "
+                             f"{MODELS[device.kind]} w={size[device.size]:g}u l={length}")
+    for group in range(GROUPS):
+        lines.append(f"Xgroup{group} {' '.join(group_nets(group))} {wldriver.NAME}")
+    lines += [f".ends {NAME}", ""]
+    return "\n".join(lines)
+
+
+
+
+# predecoder layout
+# The inputs and their complements run on Metal2 lanes along the stack's free tracks. Every gate
+# and every output node has a Metal3 trunk of its own column: an input's trunk at the column left
+# of its gate, the NAND2 output's two columns right of the second gate, the output's in the free
+# column, from where it leaves through the top edge.
+LANE = {"low": wldriver.BOTTOM_RAIL, "low_b": wldriver.DRAIN, "high": wldriver.PMOS_SOURCE,
+        "high_b": wldriver.TOP_RAIL}
+GATE_TRACK = {"nmos": wldriver.NMOS_BAR, "pmos": wldriver.PMOS_BAR}
+STRIP_TRACK = wldriver.STRIP_TRACK
+INPUT_TRUNKS = {"low": (0, 3), "high": (4, 7)}  # trunk of the input, trunk of its complement
+# one column of margin on the left keeps the first trunk's Metal2 inside the outline
+MARGIN = 1
+WIDTH_COLUMNS = MARGIN + INPUT_COLUMNS + 4 * SLOT
+
+
+class StackFrame:
+    """One CMOS stack of the library's rows, width columns wide, on its own tracks."""
+
+    def __init__(self, columns):
+        self.width = columns * GATE_PITCH
+        self.height = CMOS_HEIGHT
+
+    def x(self, column):
+        return (MARGIN + column) * GATE_PITCH
+
+    def y(self, track):
+        return CMOS_TRACKS[track]
+
+
+def route_predecoder(prefix):
+    """The predecoder's Metal2 lanes and stubs and its Metal3 trunks."""
+    frame = StackFrame(WIDTH_COLUMNS)
+    plan = Plan(frame)
+    x, y = frame.x, frame.y
+    low, high = PREDECODERS[prefix]
+    nets = {"low": low, "low_b": f"{low}B", "high": high, "high_b": f"{high}B"}
+    lanes = {net: [] for net in nets.values()}
+
+    def strips(net):
+        """(x, track) of every Via1 on the net's diffusion strips."""
+        return [(x(device.column + index) + HALF_PITCH, STRIP_TRACK[device.kind])
+                for device in devices(prefix) for index, strip in enumerate(device.strips) if strip == net]
+
+    def gate(net, column, track):
+        """A gate of net at column, reached on track from a trunk one or two columns to its left."""
+        plan.metal2(net, track, [x(column), x(trunk_of[net])])
+        plan.via1.append((x(column), track, net))
+
+    def join(net, trunk, more=()):
+        """The net's strips joined on their tracks to a trunk, which takes Via2s there and on more."""
+        found = strips(net)
+        for track in sorted({track for _, track in found}):
+            plan.metal2(net, track, [position for position, n in found if n == track] + [x(trunk)])
+        plan.via1 += [(position, track, net) for position, track in found]
+        tracks = sorted({track for _, track in found} | set(more))
+        plan.via2 += [(x(trunk), y(track), net) for track in tracks]
+        return tracks
+
+    # inputs and their complements
+    trunk_of = {}
+    for side, inverter in zip(("low", "high"), INPUT_INVERTERS):
+        net, complement = nets[side], nets[f"{side}_b"]
+        trunk, complement_trunk = INPUT_TRUNKS[side]
+        trunk_of[net] = trunk
+        gate(net, inverter + 1, wldriver.NMOS_BAR)
+        plan.via2 += [(x(trunk), y(LANE[side]), net), (x(trunk), y(wldriver.NMOS_BAR), net)]
+        top = max(y(LANE[side]), y(wldriver.NMOS_BAR)) + REACH
+        plan.add(Wire("Metal3", net, (x(trunk) - HALF, 0, x(trunk) + HALF, top), pin=True))
+        lanes[net].append(x(trunk))
+        tracks = join(complement, complement_trunk, [LANE[f"{side}_b"]])
+        plan.metal3(complement, x(complement_trunk), [y(track) for track in tracks])
+        lanes[complement].append(x(complement_trunk))
+
+    # a NAND2 and an inverter per output
+    for output in range(4):
+        column = slot(output)
+        first = nets["low"] if output & 1 else nets["low_b"]
+        second = nets["high"] if output & 2 else nets["high_b"]
+        for net, trunk, track, gate_column in ((first, column, wldriver.NMOS_BAR, column + 1),
+                                               (second, column + 2, wldriver.PMOS_BAR, column + 3)):
+            trunk_of[net] = trunk
+            gate(net, gate_column, track)
+            lane = LANE[next(side for side, name in nets.items() if name == net)]
+            plan.trunk(net, x(trunk), sorted({track, lane}))
+            lanes[net].append(x(trunk))
+        nand, out = f"{prefix}{output}B", f"{prefix}{output}"
+        trunk_of[nand] = column + 4
+        tracks = join(nand, column + 4, [wldriver.NMOS_BAR])
+        plan.metal3(nand, x(column + 4), [y(track) for track in tracks])
+        gate(nand, column + 5, wldriver.NMOS_BAR)
+        tracks = join(out, column + 6)
+        trunk = x(column + 6)
+        plan.add(Wire("Metal3", out, (trunk - HALF, y(min(tracks)) - REACH, trunk + HALF, frame.height), pin=True))
+
+    for net, positions in lanes.items():
+        side = next(side for side, name in nets.items() if name == net)
+        plan.metal2(net, LANE[side], positions)
+    plan.check()
+    return plan
+
+
+class Predecoder:
+    """A 2-to-4 predecoder in one CMOS stack: inputs on Metal3 at the bottom edge, outputs at the top edge."""
+
+    def __init__(self, prefix, size=None):
+        self.prefix = prefix
+        self.name = f"sram_predecoder_{prefix.lower()}"
+        self.size = size or sizes.DECODER
+        self.frame = StackFrame(WIDTH_COLUMNS)
+        self.width, self.height = self.frame.width, self.frame.height
+        self.plan = route_predecoder(prefix)
+        low, high = PREDECODERS[prefix]
+        self.ports = {net: [] for net in (low, high, *(f"{prefix}{output}" for output in range(4)), "VDD", "VSS")}
+
+    def pin(self, net):
+        """The Metal3 pin box of an input or output, from the routing plan."""
+        boxes = [wire.box for wire in self.plan.wires if wire.pin and wire.net == net]
+        if len(boxes) != 1:
+            raise ValueError(f"{self.name} has {len(boxes)} pins of {net}")
+        return boxes[0]
+
+    def design(self):
+        frame = self.frame
+        templates = load_templates()
+        grids = load_grids(templates)
+        placement, metal12, metal23 = grids["placement_basic"], grids["routing_12_cmos"], grids["routing_23_cmos"]
+        design = laygo2.object.database.Design(name=self.name, libname=LIBRARY)
+        self.ports = {net: [] for net in self.ports}
+
+        def rect(layer, left, bottom, right, top, net=None):
+            add_rect(design, self.ports, layer, (left, bottom, right, top), net)
+
+        # tap rows and rails
+        top_row = CMOS_HEIGHT // TAP_HEIGHT - 1
+        design.place(PTAP.generate(name="tap_vss", params={"columns": WIDTH_COLUMNS}), placement, [0, 0])
+        design.place(NTAP.generate(name="tap_vdd", params={"columns": WIDTH_COLUMNS}), placement, [0, top_row])
+        half = RAIL_WIDTH // 2
+        rect("Metal1", 0, TRACK_RAIL - half, self.width, TRACK_RAIL + half, "VSS")
+        top_rail = top_row * TAP_HEIGHT + TRACK_RAIL
+        rect("Metal1", 0, top_rail - half, self.width, top_rail + half, "VDD")
+
+        # devices, dummy poly over the gaps of the PMOS row, rail taps, gate links, jumpers
+        rail_track = {"nmos": (wldriver.BOTTOM_RAIL, wldriver.SOURCE), "pmos": (wldriver.PMOS_SOURCE, wldriver.TOP_RAIL)}
+        taken = set()
+        for device in devices(self.prefix):
+            template = NMOS if device.kind == "nmos" else PMOS
+            params = {"nf": len(device.strips) - 1, "w": round(self.size[device.size] * 1000)}
+            design.place(template.generate(name=device.name, params=params,
+                                           transform="R0" if device.kind == "nmos" else "MX"),
+                         placement, [MARGIN + device.column, 1 if device.kind == "nmos" else top_row])
+            rail, strip = rail_track[device.kind]
+            for index, net in enumerate(device.strips):
+                if net == BODY[device.kind]:
+                    m = 2 * (MARGIN + device.column + index) + 1
+                    design.route(grid=metal12, mn=[[m, rail], [m, strip]])
+            if device.kind == "pmos":
+                taken.update(range(MARGIN + device.column, MARGIN + device.column + len(device.strips)))
+                m = 2 * (MARGIN + device.column + 1)
+                design.route(grid=metal12, mn=[[m, wldriver.NMOS_BAR], [m, wldriver.PMOS_BAR]])
+        for column in sorted(set(range(WIDTH_COLUMNS)) - taken):
+            design.place(DUMMY_POLY.generate(name=f"dummy_{column}", params={"columns": 1, "nwell": True},
+                                             transform="MX"), placement, [column, top_row])
+        for device in devices(self.prefix):
+            if device.kind == "nmos" and device.strips[-1].endswith("S"):
+                width = round(self.size[device.size] * 1000)
+                bottom = TAP_HEIGHT + min(ACTIVE_TOP - width - STRIP_TOP, STRIP_FLOOR)
+                centre = frame.x(device.column + 1) + HALF_PITCH
+                rect("Metal1", centre - VIA1_LANDING // 2, bottom, centre + GATE_PITCH + VIA1_LANDING // 2,
+                     bottom + VIA1_LANDING)
+
+        # signal wires and vias
+        for wire in self.plan.wires:
+            rect(wire.layer, *wire.box, wire.net if wire.pin else None)
+        for position, track, _ in self.plan.via1:
+            design.via(grid=metal12, mn=[2 * position // GATE_PITCH, track])
+        for position, height, _ in self.plan.via2:
+            design.via(grid=metal23, mn=[position // GATE_PITCH, CMOS_TRACKS.index(height)])
+
+        design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
+        return design
+
+
+# decoder floorplan
+# A channel on the left edge holds the VSS and VDD collectors (Metal2) and the Metal3 trunks of
+# WLEN and PB0 to PB3. Right of it the row-driver groups stack from the given bottom up, and the
+# predecoders sit under them, PB at the bottom edge and PA one column further right, so that A0 and
+# A1 climb to it on free columns of PB. Each predecoder's outputs turn on Metal2 tracks of the
+# band above it: PA's to the drivers' PA lines, PB's to the channel.
+COLLECTORS = {"VSS": 300, "VDD": 1000}
+COLLECTOR_WIDTH = 400
+CHANNEL_TRUNKS = ("WLEN", "PB0", "PB1", "PB2", "PB3")
+CHANNEL_FIRST = 1650
+CHANNEL = CHANNEL_FIRST + len(CHANNEL_TRUNKS) * GATE_PITCH
+BAND_OFFSET = 200  # first band track above a predecoder's top edge
+BAND_PITCH = GATE_PITCH - 100  # M2.a + M2.b, rounded up to the 10 nm grid
+PA_SHIFT = GATE_PITCH
+
+
+class Outline:
+    """A decoder-level frame for the planner: y(track) takes heights in nm."""
+
+    def __init__(self, width, height):
+        self.width, self.height = width, height
+
+    def y(self, height):
+        return height
+
+
+def instance(design, width, height, name, x, y):
+    """A placed instance of a sub-design, written out through the references of flat_layout."""
+    template = laygo2.object.NativeInstanceTemplate(libname=LIBRARY, cellname=design.name,
+                                                    bbox=[[0, 0], [width, height]], pins={})
+    placed = template.generate(name=name)
+    placed.xy = [x, y]
+    return placed
+
+
+class Decoder:
+    """The decoder as drawn, its driver stack starting at bottom (the height of word line 0's row)."""
+
+    def __init__(self, bitcell, bottom, size=None, driver_size=None):
+        self.size = size or sizes.DECODER
+        self.driver = wldriver.WordLineDriver(bitcell, driver_size)
+        self.predecoders = {prefix: Predecoder(prefix, self.size) for prefix in PREDECODERS}
+        self.bottom = bottom
+        self.width = CHANNEL + self.driver.width
+        self.height = bottom + GROUPS * self.driver.height
+        self.origins = {"PB": (CHANNEL, 0)}
+        top = bottom - CMOS_HEIGHT - BAND_OFFSET - len(CHANNEL_TRUNKS) * BAND_PITCH - 2 * GATE_PITCH
+        self.origins["PA"] = (CHANNEL + PA_SHIFT, top // 10 * 10)
+        if self.origins["PA"][1] < CMOS_HEIGHT + BAND_OFFSET + 4 * BAND_PITCH + 2 * GATE_PITCH:
+            raise ValueError(f"a driver stack at {bottom} nm leaves no room for the two predecoders under it")
+        self.plan = self.route()
+        self.ports = {port: [] for port in PORTS}
+
+    def band(self, prefix, track):
+        return self.origins[prefix][1] + CMOS_HEIGHT + BAND_OFFSET + track * BAND_PITCH
+
+    def channel(self, net):
+        return CHANNEL_FIRST + CHANNEL_TRUNKS.index(net) * GATE_PITCH
+
+    def driver_x(self, column):
+        return CHANNEL + column * GATE_PITCH
+
+    def route(self):
+        plan = Plan(Outline(self.width, self.height))
+        frame = self.driver.frame
+
+        def jog(net, x_from, x_to, height):
+            plan.metal2(net, height, [x_from, x_to])
+            plan.via2 += [(x_from, height, net), (x_to, height, net)]
+
+        # A0 and A1 climb to PA over free columns of PB
+        pa_x, pa_y = self.origins["PA"]
+        for net in PREDECODERS["PA"]:
+            left, _, right, _ = self.predecoders["PA"].pin(net)
+            plan.add(Wire("Metal3", net, (pa_x + left, 0, pa_x + right, pa_y), pin=True))
+
+        # PA outputs to the drivers' PA lines, WLEN to the drivers' WLEN line
+        for output in range(4):
+            net = f"PA{output}"
+            left, _, right, _ = self.predecoders["PA"].pin(net)
+            start = pa_x + (left + right) // 2
+            target = self.driver_x(frame.nand_origin[output] + wldriver.NAND_TRUNKS["PA"])
+            height = self.band("PA", output)
+            plan.metal3(net, start, [pa_y + CMOS_HEIGHT - REACH, height])
+            jog(net, start, target, height)
+            plan.add(Wire("Metal3", net, (target - HALF, height - REACH, target + HALF, self.bottom)))
+        height = self.band("PA", 4)
+        trunk, target = self.channel("WLEN"), self.driver_x(wldriver.WLEN_COLUMN)
+        plan.add(Wire("Metal3", "WLEN", (trunk - HALF, 0, trunk + HALF, height + REACH), pin=True))
+        jog("WLEN", trunk, target, height)
+        plan.add(Wire("Metal3", "WLEN", (target - HALF, height - REACH, target + HALF, self.bottom)))
+
+        # PB outputs to the channel, and up it to each group's PB line
+        pb_x, pb_y = self.origins["PB"]
+        for group in range(GROUPS):
+            net = f"PB{group}"
+            left, _, right, _ = self.predecoders["PB"].pin(net)
+            start, trunk = pb_x + (left + right) // 2, self.channel(net)
+            height = self.band("PB", group)
+            plan.metal3(net, start, [pb_y + CMOS_HEIGHT - REACH, height])
+            jog(net, trunk, start, height)
+            line = self.bottom + group * self.driver.height + frame.band
+            plan.metal3(net, trunk, [height, line])
+            plan.metal2(net, line, [trunk, CHANNEL + REACH])
+            plan.via2.append((trunk, line, net))
+
+        plan.check()
+        return plan
+
+    def rails(self):
+        """(net, y, x) of every Metal1 rail that the channel takes: the predecoders' and the drivers', x its left end."""
+        found = []
+        top_rail = (CMOS_HEIGHT // TAP_HEIGHT - 1) * TAP_HEIGHT + TRACK_RAIL
+        origins = list(self.origins.values())
+        origins += [(CHANNEL, self.bottom + group * self.driver.height) for group in range(GROUPS)]
+        for x, base in origins:
+            found += [("VSS", base + TRACK_RAIL, x), ("VDD", base + top_rail, x)]
+        return found
+
+    def netlist(self):
+        return netlist(self.size)
+
+    def design(self):
+        design = laygo2.object.database.Design(name=NAME, libname=LIBRARY)
+        self.ports = {port: [] for port in PORTS}
+        self.references = {}
+
+        def rect(layer, left, bottom, right, top, net=None):
+            add_rect(design, self.ports, layer, (left, bottom, right, top), net)
+
+        # blocks
+        driver = self.driver.design()
+        self.references[driver.name] = driver
+        for group in range(GROUPS):
+            design.append(instance(driver, self.driver.width, self.driver.height, f"group{group}", CHANNEL,
+                                   self.bottom + group * self.driver.height))
+        for prefix, predecoder in self.predecoders.items():
+            drawn = predecoder.design()
+            self.references[drawn.name] = drawn
+            design.append(instance(drawn, predecoder.width, predecoder.height, prefix.lower(), *self.origins[prefix]))
+
+        # supplies: collectors in the channel, the rails carried to them
+        cut, landing = RULES["V1.a"] // 2, RULES["V1.c1"]
+        half = RAIL_WIDTH // 2
+        for net, centre in COLLECTORS.items():
+            rect("Metal2", centre - COLLECTOR_WIDTH // 2, 0, centre + COLLECTOR_WIDTH // 2, self.height, net)
+        for net, height, end in self.rails():
+            centre = COLLECTORS[net]
+            rect("Metal1", centre - cut - landing, height - half, end, height + half)
+            rect("Via1", centre - cut, height - cut, centre + cut, height + cut)
+
+        # signal wires
+        for wire in self.plan.wires:
+            rect(wire.layer, *wire.box, wire.net if wire.pin else None)
+        cut = RULES["V2.a"] // 2
+        for x, y, _ in self.plan.via2:
+            rect("Via2", x - cut, y - cut, x + cut, y + cut)
+
+        # pins on the blocks: PB's inputs, the word-line exits and VDD_WL
+        pb_x, pb_y = self.origins["PB"]
+        for net in PREDECODERS["PB"]:
+            left, bottom, right, top = self.predecoders["PB"].pin(net)
+            rect("Metal3", pb_x + left, pb_y + bottom, pb_x + right, pb_y + top, net)
+        for group in range(GROUPS):
+            base = self.bottom + group * self.driver.height
+            for row in range(wldriver.ROWS):
+                (layer, (left, bottom, right, top)), = self.driver.ports[f"WL{row}"]
+                rect(layer, CHANNEL + left, base + bottom, CHANNEL + right, base + top,
+                     f"WL{group * wldriver.ROWS + row}")
+        left, _, right, _ = dict(self.driver.ports["VDD_WL"])["Metal3"]
+        base = self.bottom + (GROUPS - 1) * self.driver.height
+        rect("Metal3", CHANNEL + left, base, CHANNEL + right, self.height, "VDD_WL")
+
+        design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
+        return design
+
+    def obstructions(self):
+        return [(layer, (0, 0, self.width, self.height)) for layer in ("Metal1", "Metal2", "Metal3")]
+
+    def layout(self):
+        design = self.design()
+        return flat_layout(design, NAME, {**native_designs(), **self.references})

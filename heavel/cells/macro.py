@@ -1,0 +1,288 @@
+"""The 16x16 SRAM macro: array core, column slices, row decoder, guard rings and pins."""
+
+from dataclasses import dataclass
+
+import laygo2.object
+import laygo2.object.database
+
+from ..export import add_rect, flat_layout
+from ..primitives import NTAP_RING, PTAP_RING, ntap_around
+from ..primitives.ring import RING_GAP
+from ..primitives.route import HALF, REACH
+from ..tech import LIBRARY, RULES, native_designs
+from ..tech.grids import GATE_PITCH, RAIL_WIDTH
+from . import array, bitcell, column, decoder, strap, templates
+
+NAME = "sram16x16"
+ROWS, COLUMNS = array.ROWS, array.COLUMNS
+PORTS = (tuple(f"A{bit}" for bit in range(4)) + tuple(f"D{bit}" for bit in range(COLUMNS)) + ("WE", "PRE_B", "WLEN")
+         + tuple(f"Q{bit}" for bit in range(COLUMNS)) + ("VDD", "VDD_WL", "VSS"))
+DIRECTIONS = {**{port: "INPUT" for port in PORTS if port[0] in "AD" or port in ("WE", "PRE_B", "WLEN")},
+              **{f"Q{bit}": "OUTPUT" for bit in range(COLUMNS)}}
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str  # instance name
+    cell: str
+    ports: tuple  # the cell's ports in its subcircuit's order
+    nets: dict  # port: net of the macro
+
+
+def blocks():
+    """Every block of the macro with the macro's net on each of its ports."""
+    found = [Block("core", array.NAME, tuple(array.ports()), {port: port for port in array.ports()})]
+    for bit in range(COLUMNS):
+        nets = {"BL": f"BL{bit}", "BLB": f"BLB{bit}", "D": f"D{bit}", "Q": f"Q{bit}"}
+        found.append(Block(f"column{bit}", column.NAME, column.PORTS, {port: nets.get(port, port) for port in column.PORTS}))
+    found.append(Block("decoder", decoder.NAME, decoder.PORTS, {port: port for port in decoder.PORTS}))
+    return found
+
+
+def netlist():
+    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    for block in blocks():
+        lines.append(f"X{block.name} {' '.join(block.nets[port] for port in block.ports)} {block.cell}")
+    lines += [f".ends {NAME}", ""]
+    return "\n".join(lines)
+
+
+
+
+# floorplan
+# The decoder sits left of the array core with its driver stack on the core's rows, the column
+# slices under the core (mirrored on odd columns, as the core's columns are), and a ptap ring and
+# an ntap ring around all of it.
+CLEARANCE = 1000  # from the blocks to the ptap ring
+PIN_LENGTH = 780  # the ntap ring's width; bottom and top pins run over it
+EXITS = {"WLEN": 1, "WE": 2, "PRE_B": 3}  # gate pitches left of slice 0 where the control lines turn down
+JOIN_DEPTH = 400  # WLEN's Metal2 join from the decoder to the slices, under the blocks
+
+
+class Floorplan:
+    """Where every block goes, in nm from the outer corner of the ntap ring."""
+
+    def __init__(self, size=None):
+        self.bitcell = bitcell.Bitcell(size)
+        self.core = array.Array(size)
+        self.column = column.Column(self.bitcell)
+        self.strap = templates.drawn(size)[strap.NAME][0]
+        self.core_design = self.core.design()
+        word_line = self.core_design.pins["WL0"].xy
+        row_zero = (int(word_line[0][1]) + int(word_line[1][1])) // 2 - self.bitcell.wl_centre
+        self.decoder = decoder.Decoder(self.bitcell, self.column.height + row_zero)
+
+        # rings around the blocks
+        self.blocks = (self.decoder.width + self.core.width, self.column.height + self.core.height)
+        self.ptap = PTAP_RING.checked({"width": self.blocks[0] + 2 * CLEARANCE, "height": self.blocks[1] + 2 * CLEARANCE})
+        self.ntap = ntap_around(self.ptap, RING_GAP)
+        self.ptap_origin = NTAP_RING.ring_width + RING_GAP
+        inner = self.ptap_origin + PTAP_RING.ring_width + CLEARANCE
+        self.width = self.ntap["width"] + 2 * NTAP_RING.ring_width
+        self.height = self.ntap["height"] + 2 * NTAP_RING.ring_width
+
+        self.decoder_origin = (inner, inner)
+        self.core_origin = (inner + self.decoder.width, inner + self.column.height)
+        self.slices = [(self.core_origin[0] + self.slice_x(bit), inner) for bit in range(COLUMNS)]
+
+    def slice_x(self, bit):
+        """Left edge of a column slice in the core's x: under its bitcell column, past the straps."""
+        return self.strap.width + self.bitcell.width * (bit + 1) + (bit // array.PERIOD) * self.strap.width
+
+    def strap_lines(self):
+        """(left, right, net) of the core's VDD and VSS Metal2 lines, in the macro's x."""
+        lines = [(box[0], box[2], net) for net in ("VSS", "VDD") for layer, box in self.strap.ports[net] if layer == "Metal2"]
+        starts = [0, self.slice_x(array.PERIOD) - self.strap.width, self.core.width - self.strap.width]
+        return [(self.core_origin[0] + start + left, self.core_origin[0] + start + right, net)
+                for start in starts for left, right, net in lines]
+
+    def ring_bars(self, kind):
+        """Metal1 bars of a ring as {side: box} in the macro."""
+        ring = PTAP_RING if kind == "ptap" else NTAP_RING
+        origin = self.ptap_origin if kind == "ptap" else 0
+        params = self.ptap if kind == "ptap" else self.ntap
+        outline = (params["width"] + 2 * ring.ring_width, params["height"] + 2 * ring.ring_width)
+        reach, inner = ring.reach, ring.ring_width - ring.reach
+        width, height = outline
+        return {side: (origin + left, origin + bottom, origin + right, origin + top) for side, (left, bottom, right, top) in {
+            "bottom": (reach, reach, width - reach, inner),
+            "top": (reach, height - inner, width - reach, height - reach),
+            "left": (reach, inner, inner, height - inner),
+            "right": (width - inner, inner, width - reach, height - inner),
+        }.items()}
+
+    def rails(self):
+        """(net, y) of the column slices' Metal1 rails in the macro."""
+        base = self.slices[0][1]
+        found = []
+        for stack in range(column.STACKS):
+            found += [("VSS", base + column.STACK_ROWS * stack * column.TAP_HEIGHT + column.TRACK_RAIL),
+                      ("VDD", base + (column.STACK_ROWS * stack + 5) * column.TAP_HEIGHT + column.TRACK_RAIL)]
+        found.append(("VSS", base + column.STACK_ROWS * column.STACKS * column.TAP_HEIGHT + column.TRACK_RAIL))
+        return found
+
+    def control_line(self, net):
+        return self.slices[0][1] + self.column.frame.y(column.LINES[net])
+
+
+def instance(design, width, height, name, x, y, transform="R0"):
+    """A placed instance of a sub-design, written out through the references of flat_layout."""
+    template = laygo2.object.NativeInstanceTemplate(libname=LIBRARY, cellname=design.name,
+                                                    bbox=[[0, 0], [width, height]], pins={})
+    placed = template.generate(name=name, transform=transform)
+    placed.xy = [x + (width if transform == "MY" else 0), y]
+    return placed
+
+
+class Macro:
+    """The macro as drawn: blocks, supply straps, rings and pins."""
+
+    def __init__(self, size=None):
+        self.floorplan = Floorplan(size)
+        self.width, self.height = self.floorplan.width, self.floorplan.height
+        self.ports = {port: [] for port in PORTS}
+
+    def netlist(self):
+        return netlist()
+
+    def design(self):
+        plan = self.floorplan
+        design = laygo2.object.database.Design(name=NAME, libname=LIBRARY)
+        self.ports = {port: [] for port in PORTS}
+        references = {**native_designs(), **templates.references(plan.core.cells)}
+
+        def rect(layer, left, bottom, right, top, net=None):
+            add_rect(design, self.ports, layer, (left, bottom, right, top), net)
+
+        def via1(x, y):
+            cut = RULES["V1.a"] // 2
+            rect("Via1", x - cut, y - cut, x + cut, y + cut)
+
+        def via2(x, y):
+            cut = RULES["V2.a"] // 2
+            rect("Via2", x - cut, y - cut, x + cut, y + cut)
+
+        # blocks
+        placed = {"core": (plan.core_design, plan.core.width, plan.core.height, plan.core_origin, "R0")}
+        slice_design = plan.column.design()
+        for bit, origin in enumerate(plan.slices):
+            placed[f"column{bit}"] = (slice_design, plan.column.width, plan.column.height, origin, "MY" if bit % 2 else "R0")
+        decoder_design = plan.decoder.design()
+        references.update(plan.decoder.references)
+        placed["decoder"] = (decoder_design, plan.decoder.width, plan.decoder.height, plan.decoder_origin, "R0")
+        for name, (block, width, height, (x, y), transform) in placed.items():
+            references[block.name] = block
+            design.append(instance(block, width, height, name, x, y, transform))
+
+        # rings
+        for template, params, origin in ((PTAP_RING, plan.ptap, plan.ptap_origin), (NTAP_RING, plan.ntap, 0)):
+            ring = template.generate(name=template.name, params=params)
+            ring.xy = [origin, origin]
+            design.append(ring)
+        for kind, net in (("ptap", "VSS"), ("ntap", "VDD")):
+            for box in plan.ring_bars(kind).values():
+                rect("Metal1", *box, net)
+        bars = {kind: plan.ring_bars(kind) for kind in ("ptap", "ntap")}
+
+        def to_ring(net, left, right, start, side):
+            """A Metal2 line from start to the middle of its ring's bar on side, with a Via1 there."""
+            kind = "ptap" if net == "VSS" else "ntap"
+            _, bottom, _, top = bars[kind][side]
+            centre = (bottom + top) // 2
+            low, high = sorted((start, centre))
+            reach = RULES["V1.a"] // 2 + RULES["M2.c1"]
+            rect("Metal2", left, low - (reach if side == "bottom" else 0), right, high + (reach if side == "top" else 0))
+            via1((left + right) // 2, centre)
+
+        # supplies: the core's strap lines
+        column_top = plan.core_origin[1]
+        core_top = plan.core_origin[1] + plan.core.height
+        rails = plan.rails()
+        lines = plan.strap_lines()
+        for index, (left, right, net) in enumerate(lines):
+            to_ring(net, left, right, core_top, "top")
+            centre = (left + right) // 2
+            if index < 2:
+                # left: down through the slice row, stopping above WLEN's join
+                low = min(y for rail, y in rails if rail == net)
+                rect("Metal2", left, low - REACH, right, column_top)
+                taken = [y for rail, y in rails if rail == net]
+            elif index < 4:
+                # middle: down to the top rails only, above the control lines
+                low = max(y for rail, y in rails if rail == net)
+                rect("Metal2", left, low - REACH, right, column_top)
+                taken = [low]
+            else:
+                # right: down through the slice row to the rings
+                to_ring(net, left, right, column_top, "bottom")
+                taken = [y for rail, y in rails if rail == net]
+            for y in taken:
+                via1(centre, y)
+
+        # the slices' rails and control lines across the fillers and the middle gap
+        slice_left = plan.slices[0][0]
+        slice_right = plan.slices[-1][0] + plan.column.width
+        gap = (plan.slices[array.PERIOD - 1][0] + plan.column.width, plan.slices[array.PERIOD][0])
+        reach = RULES["V1.a"] // 2 + RULES["M1.c1"]
+        half = RAIL_WIDTH // 2
+        for net, y in rails:
+            ends = [(left + right) // 2 for left, right, line in lines if line == net]
+            rect("Metal1", ends[0] - reach, y - half, slice_left, y + half)
+            rect("Metal1", slice_right, y - half, ends[-1] + reach, y + half)
+            rect("Metal1", gap[0], y - half, gap[1], y + half)
+        for net, steps in EXITS.items():
+            y = plan.control_line(net)
+            rect("Metal2", gap[0], y - HALF, gap[1], y + HALF)
+            x = slice_left - steps * GATE_PITCH
+            rect("Metal2", x - REACH, y - HALF, slice_left, y + HALF)
+            via2(x, y)
+            rect("Metal3", x - HALF, PIN_LENGTH, x + HALF, y + REACH)
+            rect("Metal3", x - HALF, 0, x + HALF, PIN_LENGTH, net)
+
+        # decoder: collectors to the rings, WLEN joined to the slices' under the blocks
+        dx, dy = plan.decoder_origin
+        for net, centre in decoder.COLLECTORS.items():
+            left, right = dx + centre - decoder.COLLECTOR_WIDTH // 2, dx + centre + decoder.COLLECTOR_WIDTH // 2
+            to_ring(net, left, right, dy, "bottom")
+            to_ring(net, left, right, dy + plan.decoder.height, "top")
+        join = dy - JOIN_DEPTH
+        wlen = slice_left - EXITS["WLEN"] * GATE_PITCH
+        trunk = dx + plan.decoder.channel("WLEN")
+        rect("Metal2", trunk - REACH, join - HALF, wlen + REACH, join + HALF)
+        via2(trunk, join)
+        via2(wlen, join)
+        for net in ("WLEN",) + decoder.ADDRESS:
+            for layer, (left, bottom, right, top) in plan.decoder.ports[net]:
+                if layer == "Metal3" and bottom == 0:
+                    rect("Metal3", dx + left, PIN_LENGTH, dx + right, dy)
+                    if net != "WLEN":
+                        rect("Metal3", dx + left, 0, dx + right, PIN_LENGTH, net)
+        (_, (left, _, right, top)), = [shape for shape in plan.decoder.ports["VDD_WL"] if shape[0] == "Metal3"]
+        rect("Metal3", dx + left, dy + top, dx + right, self.height - PIN_LENGTH)
+        rect("Metal3", dx + left, self.height - PIN_LENGTH, dx + right, self.height, "VDD_WL")
+
+        # data pins from the slices' bottom edges
+        for bit, (x, y) in enumerate(plan.slices):
+            for net in ("D", "Q"):
+                for layer, (left, bottom, right, top) in plan.column.ports[net]:
+                    if layer != "Metal3" or bottom != 0:
+                        continue
+                    if bit % 2:
+                        left, right = plan.column.width - right, plan.column.width - left
+                    rect("Metal3", x + left, PIN_LENGTH, x + right, y)
+                    rect("Metal3", x + left, 0, x + right, PIN_LENGTH, f"{net}{bit}")
+
+        design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
+        self.references = references
+        return design
+
+    def obstructions(self):
+        """Metal1 inside the ptap ring, Metal2 everywhere, Metal3 between the pin rows."""
+        ptap = self.floorplan.ring_bars("ptap")
+        inner = (ptap["left"][2], ptap["bottom"][3], ptap["right"][0], ptap["top"][1])
+        return [("Metal1", inner), ("Metal2", (0, 0, self.width, self.height)),
+                ("Metal3", (0, PIN_LENGTH, self.width, self.height - PIN_LENGTH))]
+
+    def layout(self):
+        design = self.design()
+        return flat_layout(design, NAME, self.references)
