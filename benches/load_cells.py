@@ -1,4 +1,4 @@
-"""Writes the wlvm deck's load cells from the extracted bitcell, with its access devices as linear capacitors."""
+"""Writes the load cells of the wlvm and decoder decks from the extracted bitcell, with its access devices as linear capacitors."""
 
 import argparse
 import difflib
@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "planning"))
 import spice  # noqa: E402
 NETLIST = ROOT / "build" / "extracted" / "sram_bitcell.spice"
-DECK = ROOT / "benches" / "wlvm.sp"
+DECKS = (ROOT / "benches" / "wlvm.sp", ROOT / "benches" / "decoder.sp")
 
 CELL = "sram_bitcell"
 PORTS = ("BL", "BLB", "WL", "VDD", "VSS")
@@ -245,33 +245,45 @@ def read(path, what):
     return path.read_text()
 
 
+def split_file(path):
+    text = read(path, "deck")
+    try:
+        return split_deck(text)
+    except LoadError as error:
+        raise LoadError(f"{path}: {error}") from None
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--check", action="store_true", help="only compare the deck's block with the extraction")
+    parser.add_argument("--check", action="store_true", help="only compare the decks' blocks with the extraction")
     parser.add_argument("--netlist", type=Path, default=NETLIST)
-    parser.add_argument("--deck", type=Path, default=DECK)
+    parser.add_argument("--deck", type=Path, action="append", dest="decks",
+                        help="a deck to write or check, repeated for more (default: the wlvm and decoder decks)")
     options = parser.parse_args(arguments)
+    decks = options.decks or list(DECKS)
 
+    # Every deck is read and split before anything is written, so a deck without its markers
+    # leaves the others as they were.
     try:
         netlist = read(options.netlist, "extracted netlist")
-        deck = read(options.deck, "deck")
-        before, present, after = split_deck(deck)
+        parts = [split_file(deck) for deck in decks]
         block = load_cells(netlist)
     except LoadError as error:
         print(f"load_cells: {error}", file=sys.stderr)
         return 1
 
     if options.check:
-        if present == block:
-            return 0
-        print(f"load_cells: the load cells of {options.deck} differ from {options.netlist}; "
-              "run benches/load_cells.py to rewrite them", file=sys.stderr)
-        sys.stderr.writelines(difflib.unified_diff(
-            [line + "\n" for line in present], [line + "\n" for line in block], "deck", "extracted"))
-        return 1
+        stale = [(deck, present) for deck, (_, present, _) in zip(decks, parts) if present != block]
+        for deck, present in stale:
+            print(f"load_cells: the load cells of {deck} differ from {options.netlist}; "
+                  "run benches/load_cells.py to rewrite them", file=sys.stderr)
+            sys.stderr.writelines(difflib.unified_diff(
+                [line + "\n" for line in present], [line + "\n" for line in block], str(deck), "extracted"))
+        return 1 if stale else 0
 
-    if present != block:
-        options.deck.write_text("\n".join([*before, *block, *after]) + "\n")
+    for deck, (before, present, after) in zip(decks, parts):
+        if present != block:
+            deck.write_text("\n".join([*before, *block, *after]) + "\n")
     return 0
 
 

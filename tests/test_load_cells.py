@@ -11,6 +11,7 @@ import simulator
 ROOT = Path(__file__).resolve().parents[1]
 GENERATOR = ROOT / "benches" / "load_cells.py"
 DECK = ROOT / "benches" / "wlvm.sp"
+DECODER_DECK = ROOT / "benches" / "decoder.sp"
 EXTRACTED = ROOT / "build" / "extracted" / "sram_bitcell.spice"
 CASES = ROOT / "tests" / "cases" / "load_cells"
 VDD = 1.2
@@ -79,20 +80,56 @@ def test_each_cell_holds_its_access_devices_and_every_capacitor_on_its_nets(cell
         assert block[name][1].lower() in nets and block[name][2] == "VSS"
 
 
-def test_the_committed_deck_matches_the_extraction():
-    # a changed bitcell that was not regenerated into the wlvm deck fails here
+def test_the_committed_decks_match_the_extraction():
+    # a changed bitcell that was not regenerated into the wlvm and decoder decks fails here
     extracted()
     done = generate("--check")
     assert done.returncode == 0, done.stderr
 
 
-def test_check_fails_on_a_deck_with_one_number_changed(tmp_path):
-    extracted()
-    deck = tmp_path / "wlvm.sp"
-    text = DECK.read_text()
+def test_both_decks_carry_one_block():
+    blocks = [load_cells.split_deck(deck.read_text())[1] for deck in load_cells.DECKS]
+    assert load_cells.DECKS == (DECK, DECODER_DECK)
+    assert blocks[0] == blocks[1]
+
+
+def one_number_changed(text):
     block = subcircuits(load_cells.load_cells(extracted()))["wl_load_cell"]
     value = next(words[3] for name, words in block.items() if text.count(words[3]) == 1)
-    deck.write_text(text.replace(value, f"{float(value) * 1.01:g}"))
+    return value, text.replace(value, f"{float(value) * 1.01:g}")
+
+
+def test_check_names_only_the_stale_deck_and_writing_mends_it(tmp_path):
+    wlvm, decoder = tmp_path / "wlvm.sp", tmp_path / "decoder.sp"
+    shutil.copyfile(DECK, wlvm)
+    value, changed = one_number_changed(DECODER_DECK.read_text())
+    decoder.write_text(changed)
+    for order in ((wlvm, decoder), (decoder, wlvm)):
+        done = generate("--check", *(word for deck in order for word in ("--deck", str(deck))))
+        assert done.returncode != 0
+        assert f"the load cells of {decoder} differ" in done.stderr
+        assert f"the load cells of {wlvm} differ" not in done.stderr and value in done.stderr
+
+    assert generate("--deck", str(wlvm), "--deck", str(decoder)).returncode == 0
+    assert wlvm.read_text() == DECK.read_text() and decoder.read_text() == DECODER_DECK.read_text()
+
+
+def test_a_deck_without_its_markers_leaves_the_other_deck_unwritten(tmp_path):
+    wlvm, decoder = tmp_path / "wlvm.sp", tmp_path / "decoder.sp"
+    _, changed = one_number_changed(DECK.read_text())
+    wlvm.write_text(changed)
+    decoder.write_text(DECODER_DECK.read_text().replace(load_cells.BEGIN, "* load cells"))
+    done = generate("--deck", str(wlvm), "--deck", str(decoder))
+    assert done.returncode != 0
+    assert f"{decoder}: the deck must hold the line" in done.stderr
+    assert wlvm.read_text() == changed
+
+
+def test_check_fails_on_a_deck_with_one_number_changed(tmp_path):
+    deck = tmp_path / "wlvm.sp"
+    text = DECK.read_text()
+    value, changed = one_number_changed(text)
+    deck.write_text(changed)
     done = generate("--check", "--deck", str(deck))
     assert done.returncode != 0
     assert "differ" in done.stderr and value in done.stderr
