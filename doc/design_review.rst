@@ -74,7 +74,8 @@ Findings
      - The array core sram_array16x16 is built this way, and its schematic is written from
        the same tiling. signoff's lvs of the core matches its 1998 devices, dummies included,
        with BL, BLB and WL of every row and column as ports (run 2026-12-24-array-core).
-       The macro and the pattern test are not built yet.
+       The macro sram16x16 holds the core, and its lvs matches 2678 devices and 42 ports
+       (Macro, "Size"). The pattern test is not built yet.
    * - R4
      - A word line drawn only in GatPoly leaves the bitcell's WL port without metal, so
        signoff's lvs and lef items on sram_bitcell fail and no bench can drive WL.
@@ -99,8 +100,8 @@ Findings
        and a latch-up script case with an untied well, which must fail.
      - The bitcell's tie and its drc item are built. The well-strap rows of the array core
        put an ntap in every column's strip at the top and the bottom, and the core passes the
-       kit's decks and lvs (run 2026-12-24-array-core). The macro and the latch-up script are
-       not built yet.
+       kit's decks and lvs (run 2026-12-24-array-core), and so does the macro around it.
+       The latch-up script is not built yet.
    * - R6
      - The documented update keeps the first failing drop. A cell that writes at 1.11 V
        and first fails at 1.10 V scores 100 mV and passes, although the largest drop at
@@ -191,7 +192,8 @@ Findings
      - signoff drc, lvs and pex of sram_wldriver, and the wlvm bench's cell list.
      - Built. sram_wldriver (four rows' NAND3 and final inverters) passes drc, lvs, pex and
        lef, and the wlvm bench writes through its extracted netlist. The predecoders are
-       sources until the macro.
+       sources in that bench. They are drawn in sram_decoder, which passes drc, lvs and pex
+       with its four driver groups.
    * - R13
      - Cost follows devices times time points. With the cell under test, the column slice,
        the row driver and the straps whole (81 devices) and the idle cells as access
@@ -255,8 +257,11 @@ Findings
      - The macro's n-well check and the guard-ring check on both rings.
      - The ptap and ntap rings are library templates, and the function ntap_around gives the
        ntap ring that encloses a ptap ring. Both passed the kit's main and extra decks by hand at two sizes
-       and nested (run 2026-12-24-guard-rings). The macro, its n-well check, the guard-ring
-       check and the latch-up script are not built yet.
+       and nested (run 2026-12-24-guard-rings). The macro closes both rings around its blocks
+       and passes signoff's drc. Our n-well check follows every well's tie to its supply label
+       through the metals, and on the macro it gives 2.14 um between VDD and VDD_WL wells
+       (inside each driver group) and 3.065 um from the VDD_WL wells to the array core. The
+       guard-ring check and the latch-up script are not built yet.
 
 Open cases from the second review
 ---------------------------------

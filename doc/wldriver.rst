@@ -43,8 +43,10 @@ Ports
      - NAND3 and its n-well
    * - VDD_WL
      - supply
-     - Metal1 rail over the final stage's ntap row
-     - final inverters and their n-well, never joined to VDD in the cell
+     - Metal1 rail over the final stage's ntap row, and Metal3 from the bottom to the top edge at
+       x = 17.34 um, joined to the rail by a Metal1 spur and a Via1 and Via2 in the band above the stack
+     - final inverters and their n-well, never joined to VDD in the cell; stacked drivers join
+       VDD_WL by abutment of the Metal3 line
    * - VSS
      - ground
      - Metal1 rail along the bottom edge

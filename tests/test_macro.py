@@ -65,3 +65,11 @@ def test_lef_is_a_block_with_every_pin(top):
     assert "CLASS BLOCK ;" in text
     assert all(f"  PIN {port}\n" in text for port in macro.PORTS)
     assert "DIRECTION OUTPUT" in text.split("PIN Q0")[1].split("END Q0")[0]
+
+
+def test_every_block_of_the_schematic_has_a_place(top):
+    for block in macro.blocks():
+        top.floorplan.place(block.name)
+    for name in ("column16", "columnX", "ring"):
+        with pytest.raises(KeyError, match="no place"):
+            top.floorplan.place(name)

@@ -85,6 +85,21 @@ class Floorplan:
         self.core_origin = (inner + self.decoder.width, inner + self.column.height)
         self.slices = [(self.core_origin[0] + self.slice_x(bit), inner) for bit in range(COLUMNS)]
 
+    def place(self, name):
+        """Lower-left corner and transform of a block of the macro, by its instance name."""
+        if name == "core":
+            return self.core_origin, "R0"
+        if name == "decoder":
+            return self.decoder_origin, "R0"
+        if name.startswith("column") and name[6:].isdigit() and int(name[6:]) < COLUMNS:
+            bit = int(name[6:])
+            return self.slices[bit], "MY" if bit % 2 else "R0"
+        raise KeyError(f"the floorplan has no place for a block named {name!r}")
+
+    def size(self, cell):
+        sizes = {array.NAME: self.core, column.NAME: self.column, decoder.NAME: self.decoder}
+        return sizes[cell].width, sizes[cell].height
+
     def slice_x(self, bit):
         """Left edge of a column slice in the core's x: under its bitcell column, past the straps."""
         return self.strap.width + self.bitcell.width * (bit + 1) + (bit // array.PERIOD) * self.strap.width
@@ -162,17 +177,14 @@ class Macro:
             cut = RULES["V2.a"] // 2
             rect("Via2", x - cut, y - cut, x + cut, y + cut)
 
-        # blocks
-        placed = {"core": (plan.core_design, plan.core.width, plan.core.height, plan.core_origin, "R0")}
-        slice_design = plan.column.design()
-        for bit, origin in enumerate(plan.slices):
-            placed[f"column{bit}"] = (slice_design, plan.column.width, plan.column.height, origin, "MY" if bit % 2 else "R0")
-        decoder_design = plan.decoder.design()
+        # blocks, one instance for each entry of the block list that the schematic is written from
+        drawn = {array.NAME: plan.core_design, column.NAME: plan.column.design(), decoder.NAME: plan.decoder.design()}
         references.update(plan.decoder.references)
-        placed["decoder"] = (decoder_design, plan.decoder.width, plan.decoder.height, plan.decoder_origin, "R0")
-        for name, (block, width, height, (x, y), transform) in placed.items():
-            references[block.name] = block
-            design.append(instance(block, width, height, name, x, y, transform))
+        for block in blocks():
+            (x, y), transform = plan.place(block.name)
+            width, height = plan.size(block.cell)
+            references[block.cell] = drawn[block.cell]
+            design.append(instance(drawn[block.cell], width, height, block.name, x, y, transform))
 
         # rings
         for template, params, origin in ((PTAP_RING, plan.ptap, plan.ptap_origin), (NTAP_RING, plan.ntap, 0)):

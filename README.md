@@ -31,16 +31,17 @@ that is never edited.
 | path | contents |
 |---|---|
 | `heavel/tech/` | SG13G2 layer map, design rules, laygo2 grids and vias |
-| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, the well strap, ptap and ntap guard rings, the array tiler, and the template library with its laygo2 technology object |
-| `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, the row driver, the array core, size table |
+| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, the well strap, ptap and ntap guard rings, the array tiler, the track planner, and the template library with its laygo2 technology object |
+| `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, the row driver, the array core, the row decoder, the macro, size table |
 | `heavel/model.py` | the hand model of the bitcell |
 | `heavel/butterfly.py`, `heavel/leakage.py`, `heavel/mismatch.py` | noise margins from butterflies, the leakage figure, the spread of mismatch rows |
 | `heavel/slice.py` | write, read and bit-line times and wrong bits from the column-slice bench |
 | `heavel/wlvm.py` | the documented WLVM search on pass and fail tables, and the wlvm bench's figures |
+| `heavel/decoder_bench.py` | wrong rows and the WLEN-to-word-line delay from the decoder bench |
 | `heavel/netcap.py` | the wiring capacitance of a net in an extracted netlist |
 | `heavel/wrdata.py`, `heavel/post.py` | reading ngspice tables and the frame of the benches' post scripts |
 | `benches/` | ngspice decks and post scripts that signoff runs on the extracted cells, the generator of the wlvm deck's load cells; `benches/planning/` holds the earlier schematic decks |
-| `heavel/checks/` | our own checks |
+| `heavel/checks/` | our own checks: the bitcell's area, the n-well spacing between VDD and VDD_WL |
 | `heavel/views/` | LEF writer |
 | `signoff/` | sign-off configuration, locked limits, open items |
 | `lef/` | committed LEF views, compared with the rebuilt ones in sign-off |
