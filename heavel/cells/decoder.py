@@ -20,8 +20,6 @@ NAME = "sram_decoder"
 GROUPS = 4
 ADDRESS = ("A0", "A1", "A2", "A3")
 PORTS = ADDRESS + ("WLEN",) + tuple(f"WL{row}" for row in range(GROUPS * wldriver.ROWS)) + ("VDD", "VDD_WL", "VSS")
-DIRECTIONS = {**{pin: "INPUT" for pin in ADDRESS}, "WLEN": "INPUT",
-              **{f"WL{row}": "OUTPUT" for row in range(GROUPS * wldriver.ROWS)}}
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
@@ -100,16 +98,13 @@ def netlist(size=None):
     return "\n".join(lines)
 
 
-
-
 # predecoder layout
 # The inputs and their complements run on Metal2 lanes along the stack's free tracks. Every gate
-# and every output node has a Metal3 trunk of its own column: an input's trunk at the column left
-# of its gate, the NAND2 output's two columns right of the second gate, the output's in the free
-# column, from where it leaves through the top edge.
+# and every output node has a Metal3 trunk of its own column: an input's trunk one or two columns
+# left of its gate, the NAND2 output's between the NAND2 and its inverter's gate, and the output's
+# in the free column, from where it leaves through the top edge.
 LANE = {"low": wldriver.BOTTOM_RAIL, "low_b": wldriver.DRAIN, "high": wldriver.PMOS_SOURCE,
         "high_b": wldriver.TOP_RAIL}
-GATE_TRACK = {"nmos": wldriver.NMOS_BAR, "pmos": wldriver.PMOS_BAR}
 STRIP_TRACK = wldriver.STRIP_TRACK
 INPUT_TRUNKS = {"low": (0, 3), "high": (4, 7)}  # trunk of the input, trunk of its complement
 # one column of margin on the left keeps the first trunk's Metal2 inside the outline
@@ -118,7 +113,7 @@ WIDTH_COLUMNS = MARGIN + INPUT_COLUMNS + 4 * SLOT
 
 
 class StackFrame:
-    """One CMOS stack of the library's rows, width columns wide, on its own tracks."""
+    """One CMOS stack of the library's rows, a number of gate-pitch columns wide, on its own tracks."""
 
     def __init__(self, columns):
         self.width = columns * GATE_PITCH
@@ -145,9 +140,9 @@ def route_predecoder(prefix):
         return [(x(device.column + index) + HALF_PITCH, STRIP_TRACK[device.kind])
                 for device in devices(prefix) for index, strip in enumerate(device.strips) if strip == net]
 
-    def gate(net, column, track):
-        """A gate of net at column, reached on track from a trunk one or two columns to its left."""
-        plan.metal2(net, track, [x(column), x(trunk_of[net])])
+    def gate(net, column, track, trunk):
+        """A gate of net at column, reached on track from the net's trunk a column or two to its left."""
+        plan.metal2(net, track, [x(column), x(trunk)])
         plan.via1.append((x(column), track, net))
 
     def join(net, trunk, more=()):
@@ -161,12 +156,10 @@ def route_predecoder(prefix):
         return tracks
 
     # inputs and their complements
-    trunk_of = {}
     for side, inverter in zip(("low", "high"), INPUT_INVERTERS):
         net, complement = nets[side], nets[f"{side}_b"]
         trunk, complement_trunk = INPUT_TRUNKS[side]
-        trunk_of[net] = trunk
-        gate(net, inverter + 1, wldriver.NMOS_BAR)
+        gate(net, inverter + 1, wldriver.NMOS_BAR, trunk)
         plan.via2 += [(x(trunk), y(LANE[side]), net), (x(trunk), y(wldriver.NMOS_BAR), net)]
         top = max(y(LANE[side]), y(wldriver.NMOS_BAR)) + REACH
         plan.add(Wire("Metal3", net, (x(trunk) - HALF, 0, x(trunk) + HALF, top), pin=True))
@@ -182,16 +175,14 @@ def route_predecoder(prefix):
         second = nets["high"] if output & 2 else nets["high_b"]
         for net, trunk, track, gate_column in ((first, column, wldriver.NMOS_BAR, column + 1),
                                                (second, column + 2, wldriver.PMOS_BAR, column + 3)):
-            trunk_of[net] = trunk
-            gate(net, gate_column, track)
+            gate(net, gate_column, track, trunk)
             lane = LANE[next(side for side, name in nets.items() if name == net)]
             plan.trunk(net, x(trunk), sorted({track, lane}))
             lanes[net].append(x(trunk))
         nand, out = f"{prefix}{output}B", f"{prefix}{output}"
-        trunk_of[nand] = column + 4
         tracks = join(nand, column + 4, [wldriver.NMOS_BAR])
         plan.metal3(nand, x(column + 4), [y(track) for track in tracks])
-        gate(nand, column + 5, wldriver.NMOS_BAR)
+        gate(nand, column + 5, wldriver.NMOS_BAR, column + 4)
         tracks = join(out, column + 6)
         trunk = x(column + 6)
         plan.add(Wire("Metal3", out, (trunk - HALF, y(min(tracks)) - REACH, trunk + HALF, frame.height), pin=True))
