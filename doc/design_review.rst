@@ -149,7 +149,10 @@ Findings
        fault is aimed at one corner where signoff's item selection allows it. One extracted
        pattern run at ss is timed when the macro is first extracted.
      - That timing record, and the CI wall time in each closing note.
-     - Not built yet, because the macro is not extracted yet.
+     - The timing record is made (run 2026-12-24-macro-first-access). On the extracted macro
+       at ss and 1.08 V a 3 ns cycle costs 11.9 CPU-s with ngspice's default solver and 6.9
+       CPU-s with KLU, and the operating point 77 to 80 CPU-s against 20. KLU gave the same
+       time points and waveforms. The pattern row is not built yet.
    * - R10
      - The budget table summed to 104 CPU minutes against a cap of about 100, and left out
        the 2 x 16 array-search test (3 to 30 CPU minutes) and the slower wlvm slice once it
@@ -231,7 +234,10 @@ Findings
      - The estimate counts points per cycle, and the row enters the table only after the
        first extracted-macro run is timed at ss.
      - The CPU per cycle of the extracted macro in the macro issue's closing note.
-     - Not built yet. The macro does not exist.
+     - Measured, not yet entered: at 6.9 CPU-s a cycle with KLU and 20 CPU-s for the
+       operating point (run 2026-12-24-macro-first-access), 64 cycles cost about 7.7 CPU
+       minutes at one corner, and about 38 at the five corners that the pattern row names.
+       The row enters the table when its bench is built.
    * - R16
      - The wlvm deck's read-back started at 1 ns plus the write pulse, but the run stopped at
        a fixed 3.75 ns and sampled Q at 3.7 ns. With a 1.5 ns write pulse Q would be sampled

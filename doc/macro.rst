@@ -180,6 +180,36 @@ the addressed word line rising, worst over the addresses. It is 275 ps at ss, 22
 and 183 ps at ff (run 2026-12-24-decoder-bench). The extraction is C only, so the word line's
 far end is the same node as the driver's output.
 
+First access
+------------
+
+Run 2026-12-24-macro-first-access wrote 0xA5C3 to row 0 and 0x5A3C to row 15 of the
+extracted macro through its pins and read both back, at tt and 1.2 V and at ss and 1.08 V,
+and at ss also rows 5 and 10. The cycle was 3 ns: PRE_B low for 0.6 ns, WLEN high for 1.6 ns
+from 0.75 ns. Every read returned the written word, and no cell of the 256 held a wrong bit
+after any cycle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 1.2 V
+     - ss, 1.08 V
+   * - WLEN rising to the addressed word line rising
+     - 155 to 183 ps
+     - 242 to 340 ps
+   * - WLEN rising to the last Q bit of a read
+     - 701 and 762 ps
+     - 1222 to 1375 ps
+   * - CPU per cycle, default solver and KLU
+     -
+     - 11.9 and 6.9 CPU-s, and 77 to 80 and 20 CPU-s for the operating point
+
+At ss the slowest read ends only 225 ps before WLEN falls. The column slice's read times were
+measured with ideal word lines 100 ps after WLEN, and the real word lines take 2.4 to 3.4
+times that. Mismatch, which slowed the slice's read by up to 125 ps, was not simulated on the
+macro. The rated WLEN pulse must be set with these word lines.
+
 The fault vddwl_short draws a Metal2 strap above the decoder from its VDD collector to the
 VDD_WL line. lvs of the macro must fail, and in a patched copy it gave "the ports VDD and
 VDD_WL are shorted".
