@@ -69,6 +69,23 @@ items add up to about 91% of the whole.
      -
      - 0.1
      - entered by the array-core issue (run 2026-12-24-array-core)
+   * - decoder sram_decoder and macro sram16x16: build, drc, lvs, pex and lef
+     -
+     - 0.42
+     - entered by the macro issue, drc measured apart from the whole run (run 2026-12-24-macro-ci)
+   * - decoder bench, 5 corners at 1.08 V
+     - 5
+     - 0.52
+     - 6.2 to 7.4 CPU-s a run (run 2026-12-24-decoder-bench)
+   * - fault vddwl_short: rebuild of the cells and lvs on a patched copy
+     -
+     - 0.29
+     - entered by the macro issue (run 2026-12-24-macro-ci)
+   * - the macro issue's tests (decoder, macro, n-well check and its run on the macro, decoder
+       bench's post script, first-access script, track planner)
+     -
+     - 0.45
+     - on one core (run 2026-12-24-macro-ci)
    * - whole ``.ci/run``
      -
      - 15.5
@@ -119,6 +136,21 @@ on two workers. What still holds one core alone is the venv set-up, the cell bui
 extraction (18 s in the run of commit d72e6e2), and short ends of the pytest run and the
 slice bench.
 
-The parts not built yet (pattern row and its narrowed-access fault, correlation, the macro's
-layout checks and the VDD_WL short fault) are each entered here with their measured time when
-they land. The pattern row is timed on the extracted macro before its corners are added.
+The decoder and the macro
+-------------------------
+
+The decoder and the macro add about 100 CPU-s (run 2026-12-24-macro-ci): their drc, lvs, pex
+and lef about 22, the decoder bench 31, the fault vddwl_short 17, the new tests 27 and the
+build 3. The clean-clone ``.ci/run`` of commit 6c91b9a under ``taskset -c 0,1`` took 744 s of
+wall time and 24.1 CPU minutes with 1.84 cores busy. Against the 18.3 CPU minutes of commit
+d72e6e2, the wlvm row and the pull-up fault account for most of the difference (587 and
+408 CPU-s against 396 to 494 and 312 to 394), and neither changed here beyond the row driver's
+VDD_WL line. One wlvm row run alone afterwards took 12.1 CPU-s a sample, at the top of the
+earlier spread.
+
+The first extracted-macro run (run 2026-12-24-macro-first-access) costs 6.9 CPU-s a cycle at ss
+with KLU and 11.9 with the default solver, after an operating point of 20 and 77 to 80 CPU-s.
+The pattern row of 64 cycles would so take about 7.7 CPU minutes a corner with KLU.
+
+The parts not built yet (pattern row and its narrowed-access fault, correlation, and the
+macro's own layout checks) are each entered here with their measured time when they land.
