@@ -12,7 +12,7 @@ with the open items pattern, bitcell_area ('tool:') and pullup_doubled. `/usr/bi
 
 | item of this change | CPU (s) |
 |---|---|
-| drc of the decoder and the macro, from `signoff run --only drawn -j 2` with and without the two cells, twice each | 21 and 23 |
+| drc, lvs, pex and lef of the decoder and the macro, from `signoff run --only drawn -j 2` with and without the two cells, twice each | 21 and 23 |
 | decoder bench, 5 corners | 31.4 |
 | fault vddwl_short: rebuild and lvs in a patched copy | 17.3 |
 | new and changed test files on one core (decoder, macro, wells, macro wells, decoder bench, first-access script, route) | 27.1 |
