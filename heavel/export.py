@@ -264,6 +264,15 @@ def add_rect(design, ports, layer, box, net=None):
         ports[net].append((layer, (left, bottom, right, top)))
 
 
+def placed(design, width, height, name, x, y, transform="R0"):
+    """An instance of another design with its lower-left corner at (x, y), written out through references."""
+    template = laygo2.object.NativeInstanceTemplate(libname=design.libname, cellname=design.name,
+                                                    bbox=[[0, 0], [width, height]], pins={})
+    instance = template.generate(name=name, transform=transform)
+    instance.xy = [x + (width if transform == "MY" else 0), y]
+    return instance
+
+
 def flat_layout(design, name, references=None):
     """A klayout.db Layout with a design flat in one top cell, labelled on its own ports only."""
     layout = laygo2_layout(design, references)

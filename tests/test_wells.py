@@ -20,7 +20,7 @@ def drawn():
 
 
 def layer(layout, name, purpose="drawing"):
-    return layout.layer(*wells.layer_number(name, purpose))
+    return layout.layer(*gds_layer(name, purpose))
 
 
 def insert(cell, name, box, purpose="drawing"):

@@ -15,7 +15,9 @@ def cell():
 
 @pytest.fixture(scope="module")
 def driver(cell):
-    return wldriver.WordLineDriver(cell)
+    built = wldriver.WordLineDriver(cell)
+    built.design()
+    return built
 
 
 @pytest.fixture(scope="module")

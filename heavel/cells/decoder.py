@@ -5,15 +5,13 @@ from dataclasses import dataclass
 import laygo2.object
 import laygo2.object.database
 
-from ..export import add_rect, flat_layout
-from ..primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP
+from ..export import add_rect, flat_layout, placed
+from ..primitives import DUMMY_POLY, NTAP, PTAP, stack
 from ..primitives.library import load_templates
 from ..primitives.route import HALF, REACH, Plan, Wire
+from ..primitives.stack import draw_plan, jumper, link_gates, place_device
 from ..tech import LIBRARY, RULES, load_grids, native_designs
-from ..tech.grids import (
-    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, RAIL_WIDTH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT,
-    TRACK_RAIL, VIA1_LANDING,
-)
+from ..tech.grids import CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL
 from . import sizes, wldriver
 
 NAME = "sram_decoder"
@@ -71,10 +69,6 @@ def devices(prefix):
     return tuple(found)
 
 
-def fingers(device):
-    return list(zip(device.strips, device.strips[1:]))
-
-
 def group_nets(group):
     """The row driver's ports as group k of the decoder sees them."""
     rows = [f"WL{group * wldriver.ROWS + row}" for row in range(wldriver.ROWS)]
@@ -89,7 +83,7 @@ def netlist(size=None):
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
     for prefix in PREDECODERS:
         for device in devices(prefix):
-            for index, (left, right) in enumerate(fingers(device)):
+            for index, (left, right) in enumerate(wldriver.fingers(device)):
                 lines.append(f"X{device.name}_{index} {left} {device.gate} {right} {BODY[device.kind]} "
                              f"{MODELS[device.kind]} w={size[device.size]:g}u l={length}")
     for group in range(GROUPS):
@@ -103,9 +97,9 @@ def netlist(size=None):
 # and every output node has a Metal3 trunk of its own column: an input's trunk one or two columns
 # left of its gate, the NAND2 output's between the NAND2 and its inverter's gate, and the output's
 # in the free column, from where it leaves through the top edge.
-LANE = {"low": wldriver.BOTTOM_RAIL, "low_b": wldriver.DRAIN, "high": wldriver.PMOS_SOURCE,
-        "high_b": wldriver.TOP_RAIL}
-STRIP_TRACK = wldriver.STRIP_TRACK
+LANE = {"low": stack.BOTTOM_RAIL, "low_b": stack.DRAIN, "high": stack.PMOS_SOURCE,
+        "high_b": stack.TOP_RAIL}
+STRIP_TRACK = stack.STRIP_TRACK
 INPUT_TRUNKS = {"low": (0, 3), "high": (4, 7)}  # trunk of the input, trunk of its complement
 # one column of margin on the left keeps the first trunk's Metal2 inside the outline
 MARGIN = 1
@@ -159,9 +153,9 @@ def route_predecoder(prefix):
     for side, inverter in zip(("low", "high"), INPUT_INVERTERS):
         net, complement = nets[side], nets[f"{side}_b"]
         trunk, complement_trunk = INPUT_TRUNKS[side]
-        gate(net, inverter + 1, wldriver.NMOS_BAR, trunk)
-        plan.via2 += [(x(trunk), y(LANE[side]), net), (x(trunk), y(wldriver.NMOS_BAR), net)]
-        top = max(y(LANE[side]), y(wldriver.NMOS_BAR)) + REACH
+        gate(net, inverter + 1, stack.NMOS_BAR, trunk)
+        plan.via2 += [(x(trunk), y(LANE[side]), net), (x(trunk), y(stack.NMOS_BAR), net)]
+        top = max(y(LANE[side]), y(stack.NMOS_BAR)) + REACH
         plan.add(Wire("Metal3", net, (x(trunk) - HALF, 0, x(trunk) + HALF, top), pin=True))
         lanes[net].append(x(trunk))
         tracks = join(complement, complement_trunk, [LANE[f"{side}_b"]])
@@ -173,16 +167,16 @@ def route_predecoder(prefix):
         column = slot(output)
         first = nets["low"] if output & 1 else nets["low_b"]
         second = nets["high"] if output & 2 else nets["high_b"]
-        for net, trunk, track, gate_column in ((first, column, wldriver.NMOS_BAR, column + 1),
-                                               (second, column + 2, wldriver.PMOS_BAR, column + 3)):
+        for net, trunk, track, gate_column in ((first, column, stack.NMOS_BAR, column + 1),
+                                               (second, column + 2, stack.PMOS_BAR, column + 3)):
             gate(net, gate_column, track, trunk)
             lane = LANE[next(side for side, name in nets.items() if name == net)]
             plan.trunk(net, x(trunk), sorted({track, lane}))
             lanes[net].append(x(trunk))
         nand, out = f"{prefix}{output}B", f"{prefix}{output}"
-        tracks = join(nand, column + 4, [wldriver.NMOS_BAR])
+        tracks = join(nand, column + 4, [stack.NMOS_BAR])
         plan.metal3(nand, x(column + 4), [y(track) for track in tracks])
-        gate(nand, column + 5, wldriver.NMOS_BAR, column + 4)
+        gate(nand, column + 5, stack.NMOS_BAR, column + 4)
         tracks = join(out, column + 6)
         trunk = x(column + 6)
         plan.add(Wire("Metal3", out, (trunk - HALF, y(min(tracks)) - REACH, trunk + HALF, frame.height), pin=True))
@@ -218,7 +212,7 @@ class Predecoder:
         frame = self.frame
         templates = load_templates()
         grids = load_grids(templates)
-        placement, metal12, metal23 = grids["placement_basic"], grids["routing_12_cmos"], grids["routing_23_cmos"]
+        placement = grids["placement_basic"]
         design = laygo2.object.database.Design(name=self.name, libname=LIBRARY)
         self.ports = {net: [] for net in self.ports}
 
@@ -226,50 +220,30 @@ class Predecoder:
             add_rect(design, self.ports, layer, (left, bottom, right, top), net)
 
         # tap rows and rails
-        top_row = CMOS_HEIGHT // TAP_HEIGHT - 1
         design.place(PTAP.generate(name="tap_vss", params={"columns": WIDTH_COLUMNS}), placement, [0, 0])
-        design.place(NTAP.generate(name="tap_vdd", params={"columns": WIDTH_COLUMNS}), placement, [0, top_row])
+        design.place(NTAP.generate(name="tap_vdd", params={"columns": WIDTH_COLUMNS}), placement, [0, stack.TOP_ROW])
         half = RAIL_WIDTH // 2
         rect("Metal1", 0, TRACK_RAIL - half, self.width, TRACK_RAIL + half, "VSS")
-        top_rail = top_row * TAP_HEIGHT + TRACK_RAIL
+        top_rail = stack.TOP_ROW * TAP_HEIGHT + TRACK_RAIL
         rect("Metal1", 0, top_rail - half, self.width, top_rail + half, "VDD")
 
-        # devices, dummy poly over the gaps of the PMOS row, rail taps, gate links, jumpers
-        rail_track = {"nmos": (wldriver.BOTTOM_RAIL, wldriver.SOURCE), "pmos": (wldriver.PMOS_SOURCE, wldriver.TOP_RAIL)}
+        # devices, dummy poly over the gaps of the PMOS row, gate links and jumpers
         taken = set()
         for device in devices(self.prefix):
-            template = NMOS if device.kind == "nmos" else PMOS
-            params = {"nf": len(device.strips) - 1, "w": round(self.size[device.size] * 1000)}
-            design.place(template.generate(name=device.name, params=params,
-                                           transform="R0" if device.kind == "nmos" else "MX"),
-                         placement, [MARGIN + device.column, 1 if device.kind == "nmos" else top_row])
-            rail, strip = rail_track[device.kind]
-            for index, net in enumerate(device.strips):
-                if net == BODY[device.kind]:
-                    m = 2 * (MARGIN + device.column + index) + 1
-                    design.route(grid=metal12, mn=[[m, rail], [m, strip]])
+            column = MARGIN + device.column
+            width = round(self.size[device.size] * 1000)
+            place_device(design, grids, device.name, device.kind, column, device.strips, width, (BODY[device.kind],))
             if device.kind == "pmos":
-                taken.update(range(MARGIN + device.column, MARGIN + device.column + len(device.strips)))
-                m = 2 * (MARGIN + device.column + 1)
-                design.route(grid=metal12, mn=[[m, wldriver.NMOS_BAR], [m, wldriver.PMOS_BAR]])
+                taken.update(range(column, column + len(device.strips)))
+                link_gates(design, grids, column + 1)
+            elif device.strips[-1].endswith("S"):
+                rect("Metal1", *jumper(frame.x(device.column + 1) + HALF_PITCH, width))
         for column in sorted(set(range(WIDTH_COLUMNS)) - taken):
             design.place(DUMMY_POLY.generate(name=f"dummy_{column}", params={"columns": 1, "nwell": True},
-                                             transform="MX"), placement, [column, top_row])
-        for device in devices(self.prefix):
-            if device.kind == "nmos" and device.strips[-1].endswith("S"):
-                width = round(self.size[device.size] * 1000)
-                bottom = TAP_HEIGHT + min(ACTIVE_TOP - width - STRIP_TOP, STRIP_FLOOR)
-                centre = frame.x(device.column + 1) + HALF_PITCH
-                rect("Metal1", centre - VIA1_LANDING // 2, bottom, centre + GATE_PITCH + VIA1_LANDING // 2,
-                     bottom + VIA1_LANDING)
+                                             transform="MX"), placement, [column, stack.TOP_ROW])
 
         # signal wires and vias
-        for wire in self.plan.wires:
-            rect(wire.layer, *wire.box, wire.net if wire.pin else None)
-        for position, track, _ in self.plan.via1:
-            design.via(grid=metal12, mn=[2 * position // GATE_PITCH, track])
-        for position, height, _ in self.plan.via2:
-            design.via(grid=metal23, mn=[position // GATE_PITCH, CMOS_TRACKS.index(height)])
+        draw_plan(design, grids, self.plan, rect)
 
         design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
         return design
@@ -299,15 +273,6 @@ class Outline:
 
     def y(self, height):
         return height
-
-
-def instance(design, width, height, name, x, y):
-    """A placed instance of a sub-design, written out through the references of flat_layout."""
-    template = laygo2.object.NativeInstanceTemplate(libname=LIBRARY, cellname=design.name,
-                                                    bbox=[[0, 0], [width, height]], pins={})
-    placed = template.generate(name=name)
-    placed.xy = [x, y]
-    return placed
 
 
 class Decoder:
@@ -387,7 +352,7 @@ class Decoder:
     def rails(self):
         """(net, y, x) of every Metal1 rail that the channel takes: the predecoders' and the drivers', x its left end."""
         found = []
-        top_rail = (CMOS_HEIGHT // TAP_HEIGHT - 1) * TAP_HEIGHT + TRACK_RAIL
+        top_rail = stack.TOP_ROW * TAP_HEIGHT + TRACK_RAIL
         origins = list(self.origins.values())
         origins += [(CHANNEL, self.bottom + group * self.driver.height) for group in range(GROUPS)]
         for x, base in origins:
@@ -409,12 +374,12 @@ class Decoder:
         driver = self.driver.design()
         self.references[driver.name] = driver
         for group in range(GROUPS):
-            design.append(instance(driver, self.driver.width, self.driver.height, f"group{group}", CHANNEL,
+            design.append(placed(driver, self.driver.width, self.driver.height, f"group{group}", CHANNEL,
                                    self.bottom + group * self.driver.height))
         for prefix, predecoder in self.predecoders.items():
             drawn = predecoder.design()
             self.references[drawn.name] = drawn
-            design.append(instance(drawn, predecoder.width, predecoder.height, prefix.lower(), *self.origins[prefix]))
+            design.append(placed(drawn, predecoder.width, predecoder.height, prefix.lower(), *self.origins[prefix]))
 
         # supplies: collectors in the channel, the rails carried to them
         cut, landing = RULES["V1.a"] // 2, RULES["V1.c1"]

@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import laygo2.object
 import laygo2.object.database
 
-from ..export import add_rect, flat_layout
+from ..export import add_rect, flat_layout, placed
 from ..primitives import NTAP_RING, PTAP_RING, ntap_around
 from ..primitives.ring import RING_GAP
 from ..primitives.route import HALF, REACH
@@ -140,15 +140,6 @@ class Floorplan:
         return self.slices[0][1] + self.column.frame.y(column.LINES[net])
 
 
-def instance(design, width, height, name, x, y, transform="R0"):
-    """A placed instance of a sub-design, written out through the references of flat_layout."""
-    template = laygo2.object.NativeInstanceTemplate(libname=LIBRARY, cellname=design.name,
-                                                    bbox=[[0, 0], [width, height]], pins={})
-    placed = template.generate(name=name, transform=transform)
-    placed.xy = [x + (width if transform == "MY" else 0), y]
-    return placed
-
-
 class Macro:
     """The macro as drawn: blocks, supply straps, rings and pins."""
 
@@ -184,7 +175,7 @@ class Macro:
             (x, y), transform = plan.place(block.name)
             width, height = plan.size(block.cell)
             references[block.cell] = drawn[block.cell]
-            design.append(instance(drawn[block.cell], width, height, block.name, x, y, transform))
+            design.append(placed(drawn[block.cell], width, height, block.name, x, y, transform))
 
         # rings
         for template, params, origin in ((PTAP_RING, plan.ptap, plan.ptap_origin), (NTAP_RING, plan.ntap, 0)):

@@ -6,13 +6,16 @@ import laygo2.object
 import laygo2.object.database
 
 from ..export import add_rect, flat_layout
-from ..primitives import NMOS, NTAP, PMOS, PTAP
+from ..primitives import NTAP, PTAP
 from ..primitives.library import load_templates
 from ..primitives.route import HALF, REACH, SPACE, Plan, Wire
+from ..primitives.stack import (
+    LANE_TRACKS, NMOS_BAR, PMOS_BAR, STRIP_TRACK, TOP_ROW, draw_plan, jumper, link_gates, place_device,
+)
 from ..tech import LIBRARY, RULES, load_grids
 from ..tech.grids import (
-    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_WIDTH, NWELL_OVERHANG,
-    RAIL_WIDTH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
+    CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_WIDTH, NWELL_OVERHANG,
+    RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
 )
 from . import sizes
 
@@ -83,12 +86,7 @@ STAGE_COLUMNS = {"nand": 6, "final": 4}
 NAND_ORDER = (3, 2, 1, 0)
 FINAL_ORDER = (0, 1, 2, 3)
 # tracks: CMOS_TRACKS, then one in the band above the stack
-BOTTOM_RAIL, SOURCE, DRAIN, NMOS_BAR, PMOS_BAR = 0, 1, 2, 3, 4
-PMOS_DRAIN, PMOS_SOURCE, TOP_RAIL, BAND = 5, 6, 7, 8
-# strips take their Via1s on the NMOS source and PMOS drain tracks, so that 450, 2030, 3780 and
-# 4950 stay free from end to end for the rows' lanes
-STRIP_TRACK = {"nmos": SOURCE, "pmos": PMOS_DRAIN}
-LANE_TRACKS = (BOTTOM_RAIL, DRAIN, PMOS_SOURCE, TOP_RAIL)
+BAND = len(CMOS_TRACKS)
 # NAND3 inputs: WLEN on one line along the NMOS bars, PB and PA on pads on the PMOS bars
 INPUT_TRACK = {"WLEN": NMOS_BAR, "PB": PMOS_BAR, "PA": PMOS_BAR}
 # Metal3 columns in gate pitches from a stage's left edge
@@ -298,7 +296,7 @@ class WordLineDriver:
         frame = self.frame
         templates = load_templates()
         grids = load_grids(templates)
-        placement, metal12, metal23 = grids["placement_basic"], grids["routing_12_cmos"], grids["routing_23_cmos"]
+        placement = grids["placement_basic"]
         design = laygo2.object.database.Design(name=NAME, libname=LIBRARY)
         self.ports = {port: [] for port in PORTS}
 
@@ -306,14 +304,12 @@ class WordLineDriver:
             add_rect(design, self.ports, layer, (left, bottom, right, top), net)
 
         # tap rows and rails
-        stack_rows = CMOS_HEIGHT // TAP_HEIGHT
-        top_row = stack_rows - 1
         design.place(PTAP.generate(name="tap_vss", params={"columns": frame.final_end}), placement, [0, 0])
         rect("Metal1", 0, TRACK_RAIL - RAIL_WIDTH // 2, frame.x(frame.final_end), TRACK_RAIL + RAIL_WIDTH // 2, "VSS")
-        top_rail = top_row * TAP_HEIGHT + TRACK_RAIL
+        top_rail = TOP_ROW * TAP_HEIGHT + TRACK_RAIL
         for name, net, start, end, left in (("tap_vdd", "VDD", frame.margin, frame.nand_end, 0),
                                             ("tap_vdd_wl", "VDD_WL", frame.final_start, frame.final_end, None)):
-            design.place(NTAP.generate(name=name, params={"columns": end - start}), placement, [start, top_row])
+            design.place(NTAP.generate(name=name, params={"columns": end - start}), placement, [start, TOP_ROW])
             rect("Metal1", frame.x(start) if left is None else left, top_rail - RAIL_WIDTH // 2, frame.x(end),
                  top_rail + RAIL_WIDTH // 2, net)
 
@@ -324,54 +320,24 @@ class WordLineDriver:
         rect("Via1", spur_x - cut, frame.band - cut, spur_x + cut, frame.band + cut)
 
         # devices, rail taps, gate links and jumpers
-        rail_track = {"nmos": (BOTTOM_RAIL, SOURCE), "pmos": (PMOS_SOURCE, TOP_RAIL)}
         for row in range(ROWS):
             for stage, origin in (("nand", frame.nand_origin[row]), ("final", frame.final_origin[row])):
                 for device in devices(row):
-                    if device.stage != stage:
-                        continue
-                    template = NMOS if device.kind == "nmos" else PMOS
-                    params = {"nf": len(device.strips) - 1, "w": round(self.size[device.size] * 1000)}
-                    n = 1 if device.kind == "nmos" else top_row
-                    design.place(template.generate(name=device.name, params=params,
-                                                   transform="R0" if device.kind == "nmos" else "MX"),
-                                 placement, [origin + device.column, n])
-                    rail, strip = rail_track[device.kind]
-                    for index, net in enumerate(device.strips):
-                        if net in RAILS:
-                            m = 2 * (origin + device.column + index) + 1
-                            design.route(grid=metal12, mn=[[m, rail], [m, strip]])
+                    if device.stage == stage:
+                        place_device(design, grids, device.name, device.kind, origin + device.column, device.strips,
+                                     round(self.size[device.size] * 1000), RAILS)
                 for device, column in gate_links(row, stage):
-                    m = 2 * (origin + column)
-                    design.route(grid=metal12, mn=[[m, NMOS_BAR], [m, PMOS_BAR]])
-            self._jumpers(rect, row)
+                    link_gates(design, grids, origin + column)
+            for device in devices(row):
+                if device.stage == "nand" and device.kind == "nmos" and device.strips[-1] in jumpers(row):
+                    x = frame.strip_x(frame.nand_origin[row], device, len(device.strips) - 1)
+                    rect("Metal1", *jumper(x, round(self.size[device.size] * 1000)))
 
         # signal wires and vias
-        for wire in self.plan.wires:
-            rect(wire.layer, *wire.box, wire.net if wire.pin else None)
-        for x, track, _ in self.plan.via1:
-            design.via(grid=metal12, mn=[2 * x // GATE_PITCH, track])
-        cut = RULES["V2.a"] // 2
-        for x, y, _ in self.plan.via2:
-            if y in CMOS_TRACKS and x % GATE_PITCH == 0:
-                design.via(grid=metal23, mn=[x // GATE_PITCH, CMOS_TRACKS.index(y)])
-            else:
-                rect("Via2", x - cut, y - cut, x + cut, y + cut)
+        draw_plan(design, grids, self.plan, rect)
 
         design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
         return design
-
-    def _jumpers(self, rect, row):
-        """Metal1 across the far ends of two neighbouring NMOS strips of one series node."""
-        origin = self.frame.nand_origin[row]
-        for device in devices(row):
-            if device.stage != "nand" or device.kind != "nmos":
-                continue
-            if device.strips[-1] in jumpers(row):
-                bottom = TAP_HEIGHT + min(ACTIVE_TOP - round(self.size[device.size] * 1000) - STRIP_TOP, STRIP_FLOOR)
-                x = self.frame.strip_x(origin, device, len(device.strips) - 1)
-                half = VIA1_LANDING // 2
-                rect("Metal1", x - half, bottom, x + GATE_PITCH + half, bottom + VIA1_LANDING)
 
     def obstructions(self):
         """The whole outline on each metal, since the driver leaves no routing channel through it."""

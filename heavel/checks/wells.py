@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from ..tech import PURPOSES, RULES, LayerError, gds_layer
+from ..tech import RULES, gds_layer
 
 SUPPLIES = ("VDD", "VDD_WL")
 
@@ -16,25 +16,11 @@ STACK = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4",
          "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
 METALS = tuple(name for name in STACK if "Metal" in name)
 
-# The kit numbers of the layers above Metal3, taken from sg13g2.map because heavel.tech's map stops
-# at Metal3. Labels on them use the same purpose number as the lower metals.
-UPPER = {"Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125, "TopMetal1": 126,
-         "TopVia2": 133, "TopMetal2": 134}
-
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
 class WellError(ValueError):
     pass
-
-
-def layer_number(name, purpose="drawing"):
-    try:
-        return gds_layer(name, purpose)
-    except LayerError:
-        if name not in UPPER:
-            raise
-        return UPPER[name], PURPOSES[purpose]
 
 
 def read(path):
@@ -72,7 +58,7 @@ class Conductors:
         self.top = top
 
         def region(name):
-            index = layout.find_layer(*layer_number(name))
+            index = layout.find_layer(*gds_layer(name))
             if index is None:
                 return db.Region()
             return db.Region(top.begin_shapes_rec(index)).merged()
@@ -87,7 +73,7 @@ class Conductors:
 
     def labels(self, metal, net):
         """Texts of net on metal in the top cell only, since the cells' own labels are not the macro's."""
-        index = self.layout.find_layer(*layer_number(metal, "label"))
+        index = self.layout.find_layer(*gds_layer(metal, "label"))
         if index is None:
             return db.Texts()
         shapes = self.top.begin_shapes_rec(index)

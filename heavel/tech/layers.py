@@ -14,11 +14,21 @@ LAYERS = {
     "Via2": 29,
     "Metal3": 30,
     "NWell": 31,
+    "Via3": 49,
+    "Metal4": 50,
+    "Via4": 66,
+    "Metal5": 67,
+    "TopVia1": 125,
+    "TopMetal1": 126,
+    "TopVia2": 133,
+    "TopMetal2": 134,
     "prBoundary": 189,
 }
 
-# layers that carry pins and labels, and the cut below each
+# layers that our cells draw pins and labels on, and the cut below each; the upper metals carry
+# labels only in layouts from elsewhere, which our checks read
 METALS = ("Metal1", "Metal2", "Metal3")
+UPPER_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}
 
 
@@ -32,7 +42,7 @@ def gds_layer(name, purpose="drawing"):
         raise LayerError(f"unknown layer {name!r}; the SG13G2 map has {', '.join(LAYERS)}")
     if purpose not in PURPOSES:
         raise LayerError(f"unknown purpose {purpose!r} on {name}; use one of {', '.join(PURPOSES)}")
-    if purpose in ("pin", "label") and name not in METALS:
+    if purpose in ("pin", "label") and name not in METALS + UPPER_METALS:
         raise LayerError(f"{name} carries no {purpose}: pins and labels go on {', '.join(METALS)}")
     if purpose == "boundary" and name != "prBoundary":
         raise LayerError(f"the cell boundary is drawn on prBoundary, not {name}")

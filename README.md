@@ -31,7 +31,7 @@ that is never edited.
 | path | contents |
 |---|---|
 | `heavel/tech/` | SG13G2 layer map, design rules, laygo2 grids and vias |
-| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, the well strap, ptap and ntap guard rings, the array tiler, the track planner, and the template library with its laygo2 technology object |
+| `heavel/primitives/` | contacted MOS rows, dummy poly, tap rows, the well strap, ptap and ntap guard rings, the array tiler, the track planner, the devices of a CMOS stack, and the template library with its laygo2 technology object |
 | `heavel/cells/` | bitcell and strap generators, their laygo2 templates, the column slice, the row driver, the array core, the row decoder, the macro, size table |
 | `heavel/model.py` | the hand model of the bitcell |
 | `heavel/butterfly.py`, `heavel/leakage.py`, `heavel/mismatch.py` | noise margins from butterflies, the leakage figure, the spread of mismatch rows |
