@@ -322,7 +322,7 @@ MACRO sram16x16
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
-    SHAPE ABUTMENT ;
+    SHAPE RING ;
     PORT
       LAYER Metal1 ;
         RECT 0.240 0.240 106.750 0.540 ;
@@ -337,7 +337,6 @@ MACRO sram16x16
   PIN VDD_WL
     DIRECTION INOUT ;
     USE POWER ;
-    SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
         RECT 23.940 52.750 24.140 53.530 ;
@@ -346,7 +345,7 @@ MACRO sram16x16
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
-    SHAPE ABUTMENT ;
+    SHAPE RING ;
     PORT
       LAYER Metal1 ;
         RECT 1.020 1.020 105.970 1.320 ;

@@ -61,8 +61,11 @@ def test_rings_enclose_the_blocks(top):
 
 
 def test_lef_is_a_block_with_every_pin(top):
-    text = lef.macro(macro.NAME, top.width, top.height, top.ports, top.obstructions(), directions=macro.DIRECTIONS)
+    text = lef.macro(macro.NAME, top.width, top.height, top.ports, top.obstructions(), directions=macro.DIRECTIONS,
+                     supply_shapes=macro.SHAPES)
     assert "CLASS BLOCK ;" in text
+    assert "SHAPE RING" in text.split("PIN VSS")[1].split("END VSS")[0]
+    assert "SHAPE" not in text.split("PIN VDD_WL")[1].split("END VDD_WL")[0]
     assert all(f"  PIN {port}\n" in text for port in macro.PORTS)
     assert "DIRECTION OUTPUT" in text.split("PIN Q0")[1].split("END Q0")[0]
 

@@ -19,6 +19,8 @@ PORTS = (tuple(f"A{bit}" for bit in range(4)) + tuple(f"D{bit}" for bit in range
          + tuple(f"Q{bit}" for bit in range(COLUMNS)) + ("VDD", "VDD_WL", "VSS"))
 DIRECTIONS = {**{port: "INPUT" for port in PORTS if port[0] in "AD" or port in ("WE", "PRE_B", "WLEN")},
               **{f"Q{bit}": "OUTPUT" for bit in range(COLUMNS)}}
+# LEF shapes of the supply pins: VDD and VSS are the guard rings, VDD_WL a plain pin on the top edge
+SHAPES = {"VDD": "RING", "VSS": "RING", "VDD_WL": None}
 
 
 @dataclass(frozen=True)

@@ -15,10 +15,11 @@ def site(name, width_nm, height_nm):
     return (f"SITE {name}\n  CLASS CORE ;\n  SYMMETRY X Y ;\n  SIZE {_um(width_nm)} BY {_um(height_nm)} ;\nEND {name}\n")
 
 
-def macro(name, width_nm, height_nm, ports, obstructions, site_name=None, directions=None):
+def macro(name, width_nm, height_nm, ports, obstructions, site_name=None, directions=None, supply_shapes=None):
     """A MACRO with a PIN per port in ports ({net: [(layer, box)]}) and OBS shapes [(layer, box)].
 
-    A macro on a site is a row cell (CLASS CORE), one without is a block.
+    A macro on a site is a row cell (CLASS CORE), one without is a block. Supply pins are SHAPE
+    ABUTMENT, as rails that join by abutment, unless supply_shapes ({net: shape or None}) says otherwise.
     """
     directions = directions or {}
     lines = [f"MACRO {name}\n", f"  CLASS {'CORE' if site_name else 'BLOCK'} ;\n", f"  FOREIGN {name} 0 0 ;\n", "  ORIGIN 0 0 ;\n",
@@ -30,8 +31,9 @@ def macro(name, width_nm, height_nm, ports, obstructions, site_name=None, direct
             raise ValueError(f"{name}: port {net} has no shape")
         use = USES.get(net, "SIGNAL")
         lines += [f"  PIN {net}\n", f"    DIRECTION {directions.get(net, 'INOUT')} ;\n", f"    USE {use} ;\n"]
-        if use != "SIGNAL":
-            lines.append("    SHAPE ABUTMENT ;\n")
+        shape = (supply_shapes or {}).get(net, "ABUTMENT" if use != "SIGNAL" else None)
+        if shape:
+            lines.append(f"    SHAPE {shape} ;\n")
         lines.append("    PORT\n")
         lines += [_rect(layer, edges) for layer, edges in shapes]
         lines += ["    END\n", f"  END {net}\n"]
