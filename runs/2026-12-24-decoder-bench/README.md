@@ -36,3 +36,22 @@ extracted and 6.7 to 8.0 s on the schematic. Repeats on this machine differ by u
 
 Not run: mismatch samples, supplies other than 1.08 V, a lowered VDD_WL, and a word line with
 wire resistance (the load is lumped, as the extraction is C only).
+
+## Address setup at ss
+
+The deck's `hold` parameter sets how long after WLEN falls A changes, so the setup of A before
+the next WLEN rise is 0.75 ns less `hold`. The ss run folder of `signoff sim` was copied and its
+`run.sp` run again by hand with `hold` changed (ngspice -b with the kit's `.spiceinit`, one
+thread), and the post script read each table.
+
+| setup of A before WLEN (ns) | wrong rows | worst WLEN-to-WL delay (address) |
+|---|---|---|
+| 0.65 (the deck) | 0 | 275.1 ps (7) |
+| 0.55 | 0 | 305.3 ps (8) |
+| 0.45 | 0 | 376.1 ps (8) |
+| 0.35 | 0 | 478.0 ps (8) |
+
+Below about 0.6 ns the predecoders are still settling when WLEN rises at ss and 1.08 V, and
+the delay grows with the shortfall. The first write and read of the macro (run
+2026-12-24-macro-first-access) gave A 0.55 ns, which is why some of its word lines rose up to
+340 ps after WLEN. The address setup of the datasheet must cover this.
