@@ -208,7 +208,9 @@ after any cycle.
 At ss the slowest read ends only 225 ps before WLEN falls. The column slice's read times were
 measured with ideal word lines 100 ps after WLEN, and the real word lines take 2.4 to 3.4
 times that. Mismatch, which slowed the slice's read by up to 125 ps, was not simulated on the
-macro. The rated WLEN pulse must be set with these word lines.
+macro. The rated WLEN pulse must be set with these word lines. The run gave A 0.55 ns of
+setup before WLEN, and the decoder bench needs about 0.6 ns at ss before its delay is WLEN's
+alone (run 2026-12-24-decoder-bench), so part of the 340 ps is likely the predecoders settling.
 
 The fault vddwl_short draws a Metal2 strap above the decoder from its VDD collector to the
 VDD_WL line. lvs of the macro must fail, and in a patched copy it gave "the ports VDD and

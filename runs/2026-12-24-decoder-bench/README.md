@@ -53,5 +53,6 @@ thread), and the post script read each table.
 
 Below about 0.6 ns the predecoders are still settling when WLEN rises at ss and 1.08 V, and
 the delay grows with the shortfall. The first write and read of the macro (run
-2026-12-24-macro-first-access) gave A 0.55 ns, which is why some of its word lines rose up to
-340 ps after WLEN. The address setup of the datasheet must cover this.
+2026-12-24-macro-first-access) gave A 0.55 ns, and some of its word lines rose up to 340 ps
+after WLEN at ss. The setup is the likely cause, but the macro was not run again with a longer
+one. The address setup of the datasheet must cover this.
