@@ -111,7 +111,7 @@ vwlen wlen 0 pulse(0 {vdd} {setup} {edge} {edge} {width - edge} {period})
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 
 * transient
-* The step is limited to 50 ps, which cost a quarter of the CPU of a 5 ps limit.
+* The step is limited to 50 ps.
 * linearize puts the table on a 5 ps grid, so a whole run writes exactly 4861 rows and a
 * table cut short can be told.
 .control

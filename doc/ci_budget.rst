@@ -76,7 +76,7 @@ items add up to about 91% of the whole.
    * - decoder bench, 5 corners at 1.08 V
      - 5
      - 0.52
-     - 6.2 to 7.4 CPU-s a run (run 2026-12-24-decoder-bench)
+     - 5.9 to 7.0 CPU-s a run (run 2026-12-24-decoder-bench)
    * - fault vddwl_short: rebuild of the cells and lvs on a patched copy
      -
      - 0.29

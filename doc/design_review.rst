@@ -151,8 +151,9 @@ Findings
      - That timing record, and the CI wall time in each closing note.
      - The timing record is made (run 2026-12-24-macro-first-access). On the extracted macro
        at ss and 1.08 V a 3 ns cycle costs 11.9 CPU-s with ngspice's default solver and 6.9
-       CPU-s with KLU, and the operating point 77 to 80 CPU-s against 20. KLU gave the same
-       time points and waveforms. The pattern row is not built yet.
+       CPU-s with KLU, and the operating point 77 to 80 CPU-s against 20. With KLU the run took
+       as many time points and gave the same Q words and the same word-line and Q times. The
+       pattern row is not built yet.
    * - R10
      - The budget table summed to 104 CPU minutes against a cap of about 100, and left out
        the 2 x 16 array-search test (3 to 30 CPU minutes) and the slower wlvm slice once it
@@ -195,8 +196,8 @@ Findings
      - signoff drc, lvs and pex of sram_wldriver, and the wlvm bench's cell list.
      - Built. sram_wldriver (four rows' NAND3 and final inverters) passes drc, lvs, pex and
        lef, and the wlvm bench writes through its extracted netlist. The predecoders are
-       sources in that bench. They are drawn in sram_decoder, which passes drc, lvs and pex
-       with its four driver groups.
+       sources in that bench. They are drawn in sram_decoder, which passed drc, lvs and pex
+       with its four driver groups (run 2026-12-24-macro-ci).
    * - R13
      - Cost follows devices times time points. With the cell under test, the column slice,
        the row driver and the straps whole (81 devices) and the idle cells as access
@@ -264,9 +265,10 @@ Findings
      - The ptap and ntap rings are library templates, and the function ntap_around gives the
        ntap ring that encloses a ptap ring. Both passed the kit's main and extra decks by hand at two sizes
        and nested (run 2026-12-24-guard-rings). The macro closes both rings around its blocks
-       and passes signoff's drc. Our n-well check follows every well's tie to its supply label
-       through the metals, and on the macro it gives 2.14 um between VDD and VDD_WL wells
-       (inside each driver group) and 3.065 um from the VDD_WL wells to the array core. The
+       and passes signoff's drc (run 2026-12-24-macro-ci). Our n-well check follows every
+       well's tie to its supply label through the metals, and on the macro it gives 2.14 um
+       between VDD and VDD_WL wells (inside each driver group) and 3.065 um from the VDD_WL
+       wells to the array core (run 2026-12-24-macro-wells). The
        guard-ring check and the latch-up script are not built yet.
 
 Open cases from the second review

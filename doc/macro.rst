@@ -139,7 +139,7 @@ n-wells
 The kit's deck sees VDD and VDD_WL as one net through the diffusion and does not check NW.b1
 between them, so our n-well check (``heavel/checks/wells.py``) does it. It follows each well's
 ntap through the contacts, metals and vias to the supply labels of the top cell. On the built
-macro it finds 31 wells on VDD and 4 on VDD_WL (one per driver group). The least spacing is
+macro it finds 31 wells on VDD and 4 on VDD_WL, one per driver group (run 2026-12-24-macro-wells). The least spacing is
 2.14 um, inside each driver group, from the NAND3 well to the final stage's well. The VDD_WL
 wells keep 3.065 um from the array core's first well. The driver keeps only about 5 nm over
 NW.b1 against a bitcell placed right at its edge, but the core's edge is a strap column with
@@ -164,15 +164,16 @@ Size
      - 2678: the core's 1998, 16 slices of 28, and the decoder's 232 (56 in the predecoders and
        4 driver groups of 44)
 
-These figures come from the sign-off run of commit 308e38d, where lvs matched 2678 devices
-and 42 ports of the macro and 232 devices and 24 ports of the decoder.
+These figures come from the sign-off in the clean-clone CI run of commit 6c91b9a (run
+2026-12-24-macro-ci), where lvs matched 2678 devices and 42 ports of the macro and 232 devices
+and 24 ports of the decoder.
 
 Sign-off
 --------
 
-The decoder and the macro are blocks of their own in signoff. Both pass drc on the kit's
-main and extra decks with density off, lvs with their ports and device sizes, and pex. The
-macro passes lef as well. The decoder bench (benches/decoder.sp) is run on the extracted
+The decoder and the macro are blocks of their own in signoff. In run 2026-12-24-macro-ci both
+passed drc on the kit's main and extra decks with density off, lvs with their ports and device
+sizes, and pex, and the macro passed lef as well. The decoder bench (benches/decoder.sp) is run on the extracted
 decoder at 1.08 V at the five corners. It steps A through the 16 addresses with a WLEN pulse
 each, with a full row's word-line load on every output, and counts the wrong rows. The row
 decoder_wrong_rows holds them at 0. The stretch row decoder_wl_delay_ps takes WLEN rising to

@@ -12,7 +12,7 @@ TABLE = "decoder.txt"
 ROWS = 16
 BITS = 4
 
-# tran 5p 16n, put on the 5 ps grid by linearize
+# tran 5p 24.3n, put on the 5 ps grid by linearize
 POINTS = 4861
 
 HIGH = 0.9
@@ -37,7 +37,6 @@ class Waves:
 class Access:
     address: int
     wlen_rise: float
-    start: float
     end: float
     peak: float  # highest level of the addressed WL in its window
     last: float  # level of the addressed WL at the end of its window
@@ -118,7 +117,7 @@ def accesses(waves, vdd, vdd_wl=None):
         passes = passes[(passes > rise) & (passes <= end)]
         delay = float(passes[0] - rise) if passes.size else None
         right = peak > HIGH * vdd_wl and last < LOW * vdd and not strays
-        result.append(Access(address, rise, start, end, peak, last, strays, delay, right))
+        result.append(Access(address, rise, end, peak, last, strays, delay, right))
     return result
 
 

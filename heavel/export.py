@@ -266,6 +266,8 @@ def add_rect(design, ports, layer, box, net=None):
 
 def placed(design, width, height, name, x, y, transform="R0"):
     """An instance of another design with its lower-left corner at (x, y), written out through references."""
+    if transform not in ("R0", "MY"):
+        raise ValueError(f"{name}: a placed design may be R0 or MY, not {transform}")
     template = laygo2.object.NativeInstanceTemplate(libname=design.libname, cellname=design.name,
                                                     bbox=[[0, 0], [width, height]], pins={})
     instance = template.generate(name=name, transform=transform)

@@ -1,7 +1,7 @@
 import pytest
 
 from heavel.cells import bitcell, decoder, macro, wldriver
-from heavel.primitives.route import RouteError
+from heavel.primitives.route import RouteError, Wire
 
 
 @pytest.fixture(scope="module")
@@ -80,10 +80,9 @@ def test_a_stack_too_low_for_the_predecoders_fails():
 
 
 def test_decoder_routes_check_clean(floorplan):
-    floorplan.decoder.plan.check()
-    wire = floorplan.decoder.plan.wires[0]
-    floorplan.decoder.plan.add(type(wire)("Metal3", "intruder", (wire.box[2] + 100, wire.box[1], wire.box[2] + 300,
-                                                                 wire.box[3])))
+    plan = floorplan.decoder.route()
+    plan.check()
+    wire = plan.wires[0]
+    plan.add(Wire("Metal3", "intruder", (wire.box[2] + 100, wire.box[1], wire.box[2] + 300, wire.box[3])))
     with pytest.raises(RouteError, match="closer than"):
-        floorplan.decoder.plan.check()
-    floorplan.decoder.plan.wires.pop()
+        plan.check()

@@ -21,6 +21,7 @@ VDD = 1.08
 STEP = 5e-12
 PERIOD = 1.5e-9
 EDGE = 50e-12
+TURN = 1.15e-9  # A changes for the next address 0.1 ns after WLEN has fallen
 PS = 1e-12
 NS = 1e-9
 
@@ -65,9 +66,10 @@ def synthetic(case, vdd=VDD, vdd_wl=VDD):
     wordlines = [Trace() for _ in range(decoder_bench.ROWS)]
     for period in range(decoder_bench.ROWS):
         start = period * PERIOD
+        change = start - PERIOD + TURN if period else 0.0
         for bit, trace in enumerate(address):
             level = bits.get((period, bit), (period >> bit) & 1) * vdd
-            trace.move(start, level)
+            trace.move(change, level)
         if period not in case.get("no_pulse", []):
             wlen.move(start + 0.3 * NS, vdd)
             wlen.move(start + 1.0 * NS, 0.0)

@@ -60,6 +60,13 @@ def test_a_short_wire_fails_alone_or_joined():
         plan.check()
 
 
+def test_pieces_under_the_area_pass_once_joined():
+    plan = route.Plan(Frame())
+    plan.add(route.Wire("Metal3", "C", (5000, 1000, 5200, 1500)))
+    plan.add(route.Wire("Metal3", "C", (5000, 1500, 5200, 1800)))
+    plan.check()
+
+
 def test_a_via_off_its_wire_fails():
     plan = route.Plan(Frame())
     plan.metal2("A", 1, [2000, 3000])

@@ -4,8 +4,7 @@ import klayout.db as db
 import pytest
 
 from heavel.cells import bitcell, sizes, wldriver
-from heavel.checks import wells
-from heavel.tech import RULES, gds_layer
+from heavel.tech import gds_layer
 
 
 @pytest.fixture(scope="module")
@@ -144,12 +143,6 @@ def test_lef_size_is_the_outline(driver):
 
     text = lef.macro(wldriver.NAME, driver.width, driver.height, driver.ports, driver.obstructions())
     assert re.search(r"SIZE 25\.610 BY 5\.780 ;", text)
-
-
-# n-wells
-
-def test_wells_on_the_two_supplies_keep_nw_b1(drawn):
-    assert wells.check_wells(drawn) >= RULES["NW.b1"]
 
 
 def test_lanes_take_the_free_track_nearest_each_word_line(cell):

@@ -103,6 +103,18 @@ class RouteError(ValueError):
     pass
 
 
+def tap_rows():
+    """(template, placement row, net) of the slice's tap rows, each with its Metal1 rail edge to edge."""
+    rows = []
+    for stack in range(STACKS):
+        rows += [(PTAP, STACK_ROWS * stack, "VSS"), (NTAP, STACK_ROWS * stack + STACK_ROWS - 1, "VDD")]
+    return rows + [(PTAP, STACK_ROWS * STACKS, "VSS")]
+
+
+def rail_y(row):
+    return row * TAP_HEIGHT + TRACK_RAIL
+
+
 def row_tracks(row):
     """Routing tracks (cmos grid n) of a MOS row: source, drain, gate and its tap rail."""
     kind, stack = row[0], int(row[1:])
@@ -349,13 +361,10 @@ class Column:
             add_rect(design, self.ports, layer, (left, bottom, right, top), net)
 
         # tap rows and their rails, carried out to the outline
-        rails = []
-        for stack in range(STACKS):
-            rails += [(PTAP, STACK_ROWS * stack, "VSS"), (NTAP, STACK_ROWS * stack + 5, "VDD")]
-        rails.append((PTAP, STACK_ROWS * STACKS, "VSS"))
+        rails = tap_rows()
         for template, n, net in rails:
             design.place(template.generate(name=f"tap_{n}", params={"columns": COLUMNS}), placement, [0, n])
-            centre = n * TAP_HEIGHT + TRACK_RAIL
+            centre = rail_y(n)
             rect("Metal1", 0, centre - RAIL_WIDTH // 2, self.width, centre + RAIL_WIDTH // 2, net)
 
         # p+ implant carried out to the outline, so that it merges with the neighbouring slice's

@@ -10,8 +10,10 @@ from ..primitives import DUMMY_POLY, NTAP, PTAP, stack
 from ..primitives.library import load_templates
 from ..primitives.route import HALF, REACH, Plan, Wire
 from ..primitives.stack import draw_plan, jumper, link_gates, place_device
-from ..tech import LIBRARY, RULES, load_grids, native_designs
-from ..tech.grids import CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL
+from ..tech import LIBRARY, cut_box, load_grids, native_designs
+from ..tech.grids import (
+    CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, RAIL_WIDTH, TRACK_RAIL, VIA1_REACH,
+)
 from . import sizes, wldriver
 
 NAME = "sram_decoder"
@@ -99,7 +101,6 @@ def netlist(size=None):
 # in the free column, from where it leaves through the top edge.
 LANE = {"low": stack.BOTTOM_RAIL, "low_b": stack.DRAIN, "high": stack.PMOS_SOURCE,
         "high_b": stack.TOP_RAIL}
-STRIP_TRACK = stack.STRIP_TRACK
 INPUT_TRUNKS = {"low": (0, 3), "high": (4, 7)}  # trunk of the input, trunk of its complement
 # one column of margin on the left keeps the first trunk's Metal2 inside the outline
 MARGIN = 1
@@ -131,7 +132,7 @@ def route_predecoder(prefix):
 
     def strips(net):
         """(x, track) of every Via1 on the net's diffusion strips."""
-        return [(x(device.column + index) + HALF_PITCH, STRIP_TRACK[device.kind])
+        return [(x(device.column + index) + HALF_PITCH, stack.STRIP_TRACK[device.kind])
                 for device in devices(prefix) for index, strip in enumerate(device.strips) if strip == net]
 
     def gate(net, column, track, trunk):
@@ -224,8 +225,7 @@ class Predecoder:
         design.place(NTAP.generate(name="tap_vdd", params={"columns": WIDTH_COLUMNS}), placement, [0, stack.TOP_ROW])
         half = RAIL_WIDTH // 2
         rect("Metal1", 0, TRACK_RAIL - half, self.width, TRACK_RAIL + half, "VSS")
-        top_rail = stack.TOP_ROW * TAP_HEIGHT + TRACK_RAIL
-        rect("Metal1", 0, top_rail - half, self.width, top_rail + half, "VDD")
+        rect("Metal1", 0, stack.TOP_RAIL_Y - half, self.width, stack.TOP_RAIL_Y + half, "VDD")
 
         # devices, dummy poly over the gaps of the PMOS row, gate links and jumpers
         taken = set()
@@ -352,11 +352,10 @@ class Decoder:
     def rails(self):
         """(net, y, x) of every Metal1 rail that the channel takes: the predecoders' and the drivers', x its left end."""
         found = []
-        top_rail = stack.TOP_ROW * TAP_HEIGHT + TRACK_RAIL
         origins = list(self.origins.values())
         origins += [(CHANNEL, self.bottom + group * self.driver.height) for group in range(GROUPS)]
         for x, base in origins:
-            found += [("VSS", base + TRACK_RAIL, x), ("VDD", base + top_rail, x)]
+            found += [("VSS", base + TRACK_RAIL, x), ("VDD", base + stack.TOP_RAIL_Y, x)]
         return found
 
     def netlist(self):
@@ -382,21 +381,19 @@ class Decoder:
             design.append(placed(drawn, predecoder.width, predecoder.height, prefix.lower(), *self.origins[prefix]))
 
         # supplies: collectors in the channel, the rails carried to them
-        cut, landing = RULES["V1.a"] // 2, RULES["V1.c1"]
         half = RAIL_WIDTH // 2
         for net, centre in COLLECTORS.items():
             rect("Metal2", centre - COLLECTOR_WIDTH // 2, 0, centre + COLLECTOR_WIDTH // 2, self.height, net)
         for net, height, end in self.rails():
             centre = COLLECTORS[net]
-            rect("Metal1", centre - cut - landing, height - half, end, height + half)
-            rect("Via1", centre - cut, height - cut, centre + cut, height + cut)
+            rect("Metal1", centre - VIA1_REACH, height - half, end, height + half)
+            rect("Via1", *cut_box("Via1", centre, height))
 
         # signal wires
         for wire in self.plan.wires:
             rect(wire.layer, *wire.box, wire.net if wire.pin else None)
-        cut = RULES["V2.a"] // 2
         for x, y, _ in self.plan.via2:
-            rect("Via2", x - cut, y - cut, x + cut, y + cut)
+            rect("Via2", *cut_box("Via2", x, y))
 
         # pins on the blocks: PB's inputs, the word-line exits and VDD_WL
         pb_x, pb_y = self.origins["PB"]
@@ -415,9 +412,6 @@ class Decoder:
 
         design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
         return design
-
-    def obstructions(self):
-        return [(layer, (0, 0, self.width, self.height)) for layer in ("Metal1", "Metal2", "Metal3")]
 
     def layout(self):
         design = self.design()

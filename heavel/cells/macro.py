@@ -9,7 +9,7 @@ from ..export import add_rect, flat_layout, placed
 from ..primitives import NTAP_RING, PTAP_RING, ntap_around
 from ..primitives.ring import RING_GAP
 from ..primitives.route import HALF, REACH
-from ..tech import LIBRARY, RULES, native_designs
+from ..tech import LIBRARY, RULES, cut_box, native_designs
 from ..tech.grids import GATE_PITCH, RAIL_WIDTH
 from . import array, bitcell, column, decoder, strap, templates
 
@@ -47,8 +47,6 @@ def netlist():
         lines.append(f"X{block.name} {' '.join(block.nets[port] for port in block.ports)} {block.cell}")
     lines += [f".ends {NAME}", ""]
     return "\n".join(lines)
-
-
 
 
 # floorplan
@@ -107,11 +105,13 @@ class Floorplan:
         return self.strap.width + self.bitcell.width * (bit + 1) + (bit // array.PERIOD) * self.strap.width
 
     def strap_lines(self):
-        """(left, right, net) of the core's VDD and VSS Metal2 lines, in the macro's x."""
+        """(strap, left, right, net) of the core's VDD and VSS Metal2 lines in the macro's x, the strap
+        being the core's left, middle or right strap column."""
         lines = [(box[0], box[2], net) for net in ("VSS", "VDD") for layer, box in self.strap.ports[net] if layer == "Metal2"]
-        starts = [0, self.slice_x(array.PERIOD) - self.strap.width, self.core.width - self.strap.width]
-        return [(self.core_origin[0] + start + left, self.core_origin[0] + start + right, net)
-                for start in starts for left, right, net in lines]
+        starts = {"left": 0, "middle": self.slice_x(array.PERIOD) - self.strap.width,
+                  "right": self.core.width - self.strap.width}
+        return [(strap, self.core_origin[0] + start + left, self.core_origin[0] + start + right, net)
+                for strap, start in starts.items() for left, right, net in lines]
 
     def ring_bars(self, kind):
         """Metal1 bars of a ring as {side: box} in the macro."""
@@ -131,12 +131,7 @@ class Floorplan:
     def rails(self):
         """(net, y) of the column slices' Metal1 rails in the macro."""
         base = self.slices[0][1]
-        found = []
-        for stack in range(column.STACKS):
-            found += [("VSS", base + column.STACK_ROWS * stack * column.TAP_HEIGHT + column.TRACK_RAIL),
-                      ("VDD", base + (column.STACK_ROWS * stack + 5) * column.TAP_HEIGHT + column.TRACK_RAIL)]
-        found.append(("VSS", base + column.STACK_ROWS * column.STACKS * column.TAP_HEIGHT + column.TRACK_RAIL))
-        return found
+        return [(net, base + column.rail_y(row)) for _, row, net in column.tap_rows()]
 
     def control_line(self, net):
         return self.slices[0][1] + self.column.frame.y(column.LINES[net])
@@ -163,12 +158,10 @@ class Macro:
             add_rect(design, self.ports, layer, (left, bottom, right, top), net)
 
         def via1(x, y):
-            cut = RULES["V1.a"] // 2
-            rect("Via1", x - cut, y - cut, x + cut, y + cut)
+            rect("Via1", *cut_box("Via1", x, y))
 
         def via2(x, y):
-            cut = RULES["V2.a"] // 2
-            rect("Via2", x - cut, y - cut, x + cut, y + cut)
+            rect("Via2", *cut_box("Via2", x, y))
 
         # blocks, one instance for each entry of the block list that the schematic is written from
         drawn = {array.NAME: plan.core_design, column.NAME: plan.column.design(), decoder.NAME: plan.decoder.design()}
@@ -204,25 +197,20 @@ class Macro:
         core_top = plan.core_origin[1] + plan.core.height
         rails = plan.rails()
         lines = plan.strap_lines()
-        for index, (left, right, net) in enumerate(lines):
+        for strap, left, right, net in lines:
             to_ring(net, left, right, core_top, "top")
-            centre = (left + right) // 2
-            if index < 2:
-                # left: down through the slice row, stopping above WLEN's join
-                low = min(y for rail, y in rails if rail == net)
-                rect("Metal2", left, low - REACH, right, column_top)
-                taken = [y for rail, y in rails if rail == net]
-            elif index < 4:
-                # middle: down to the top rails only, above the control lines
-                low = max(y for rail, y in rails if rail == net)
-                rect("Metal2", left, low - REACH, right, column_top)
-                taken = [low]
+            taken = [y for rail, y in rails if rail == net]
+            if strap == "left":
+                # down through the slice row, stopping above WLEN's join
+                rect("Metal2", left, min(taken) - REACH, right, column_top)
+            elif strap == "middle":
+                # down to the top rails only, above the control lines
+                taken = [max(taken)]
+                rect("Metal2", left, taken[0] - REACH, right, column_top)
             else:
-                # right: down through the slice row to the rings
                 to_ring(net, left, right, column_top, "bottom")
-                taken = [y for rail, y in rails if rail == net]
             for y in taken:
-                via1(centre, y)
+                via1((left + right) // 2, y)
 
         # the slices' rails and control lines across the fillers and the middle gap
         slice_left = plan.slices[0][0]
@@ -231,7 +219,7 @@ class Macro:
         reach = RULES["V1.a"] // 2 + RULES["M1.c1"]
         half = RAIL_WIDTH // 2
         for net, y in rails:
-            ends = [(left + right) // 2 for left, right, line in lines if line == net]
+            ends = [(left + right) // 2 for _, left, right, line in lines if line == net]
             rect("Metal1", ends[0] - reach, y - half, slice_left, y + half)
             rect("Metal1", slice_right, y - half, ends[-1] + reach, y + half)
             rect("Metal1", gap[0], y - half, gap[1], y + half)

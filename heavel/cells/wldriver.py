@@ -10,12 +10,12 @@ from ..primitives import NTAP, PTAP
 from ..primitives.library import load_templates
 from ..primitives.route import HALF, REACH, SPACE, Plan, Wire
 from ..primitives.stack import (
-    LANE_TRACKS, NMOS_BAR, PMOS_BAR, STRIP_TRACK, TOP_ROW, draw_plan, jumper, link_gates, place_device,
+    LANE_TRACKS, NMOS_BAR, PMOS_BAR, STRIP_TRACK, TOP_RAIL_Y, TOP_ROW, draw_plan, jumper, link_gates, place_device,
 )
-from ..tech import LIBRARY, RULES, load_grids
+from ..tech import LIBRARY, RULES, cut_box, load_grids
 from ..tech.grids import (
     CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, M2_WIDTH, NWELL_OVERHANG,
-    RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
+    RAIL_WIDTH, TRACK_RAIL, VIA1_LANDING, VIA1_REACH,
 )
 from . import sizes
 
@@ -96,6 +96,7 @@ WLEN_COLUMN = 1
 # VDD_WL leaves its rail for the band through a Metal1 spur and climbs to a Metal3 line on a free
 # column of the first final stage, so that stacked drivers join VDD_WL by abutment
 SUPPLY_COLUMN = 2
+
 
 class Frame:
     """Columns, tracks and stage origins of the driver in nm, from the bitcell's row pitch."""
@@ -306,18 +307,16 @@ class WordLineDriver:
         # tap rows and rails
         design.place(PTAP.generate(name="tap_vss", params={"columns": frame.final_end}), placement, [0, 0])
         rect("Metal1", 0, TRACK_RAIL - RAIL_WIDTH // 2, frame.x(frame.final_end), TRACK_RAIL + RAIL_WIDTH // 2, "VSS")
-        top_rail = TOP_ROW * TAP_HEIGHT + TRACK_RAIL
         for name, net, start, end, left in (("tap_vdd", "VDD", frame.margin, frame.nand_end, 0),
                                             ("tap_vdd_wl", "VDD_WL", frame.final_start, frame.final_end, None)):
             design.place(NTAP.generate(name=name, params={"columns": end - start}), placement, [start, TOP_ROW])
-            rect("Metal1", frame.x(start) if left is None else left, top_rail - RAIL_WIDTH // 2, frame.x(end),
-                 top_rail + RAIL_WIDTH // 2, net)
+            rect("Metal1", frame.x(start) if left is None else left, TOP_RAIL_Y - RAIL_WIDTH // 2, frame.x(end),
+                 TOP_RAIL_Y + RAIL_WIDTH // 2, net)
 
         # VDD_WL spur from the rail to the band, under the Metal3 line's Via2
-        spur_x, cut = frame.supply_x(), RULES["V1.a"] // 2
-        landing = VIA1_LANDING // 2
-        rect("Metal1", spur_x - landing, top_rail, spur_x + landing, frame.band + cut + RULES["V1.c1"])
-        rect("Via1", spur_x - cut, frame.band - cut, spur_x + cut, frame.band + cut)
+        spur_x, landing = frame.supply_x(), VIA1_LANDING // 2
+        rect("Metal1", spur_x - landing, TOP_RAIL_Y, spur_x + landing, frame.band + VIA1_REACH)
+        rect("Via1", *cut_box("Via1", spur_x, frame.band))
 
         # devices, rail taps, gate links and jumpers
         for row in range(ROWS):

@@ -1,14 +1,15 @@
 """Devices of one CMOS stack (ptap row, NMOS row, mirrored PMOS row, ntap row) on the library's grids."""
 
-from ..tech import RULES
+from ..tech import cut_box
 from ..tech.grids import (
-    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT, VIA1_LANDING,
+    ACTIVE_TOP, CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, STRIP_FLOOR, STRIP_TOP, TAP_HEIGHT, TRACK_RAIL, VIA1_LANDING,
 )
 from .mos import NMOS, PMOS
 
 # routing tracks of a stack, bottom to top
 BOTTOM_RAIL, SOURCE, DRAIN, NMOS_BAR, PMOS_BAR, PMOS_DRAIN, PMOS_SOURCE, TOP_RAIL = range(len(CMOS_TRACKS))
 TOP_ROW = CMOS_HEIGHT // TAP_HEIGHT - 1
+TOP_RAIL_Y = TOP_ROW * TAP_HEIGHT + TRACK_RAIL
 
 # Strips take their Via1s on the NMOS source and PMOS drain tracks, which leaves the drain, the
 # PMOS source and both rail tracks free from end to end for lanes.
@@ -49,9 +50,8 @@ def draw_plan(design, grids, plan, rect):
         rect(wire.layer, *wire.box, wire.net if wire.pin else None)
     for x, track, _ in plan.via1:
         design.via(grid=grids["routing_12_cmos"], mn=[2 * x // GATE_PITCH, track])
-    cut = RULES["V2.a"] // 2
     for x, y, _ in plan.via2:
         if y in CMOS_TRACKS and x % GATE_PITCH == 0:
             design.via(grid=grids["routing_23_cmos"], mn=[x // GATE_PITCH, CMOS_TRACKS.index(y)])
         else:
-            rect("Via2", x - cut, y - cut, x + cut, y + cut)
+            rect("Via2", *cut_box("Via2", x, y))

@@ -3,9 +3,9 @@
 from .layers import LAYERS, PURPOSES, LayerError, gds_layer
 from .rules import GRID_NM, RULES, OffGridError, on_grid
 from .grids import LIBRARY, TECH_PARAMS, load_grids, native_designs, via_templates
-from .vias import VIAS
+from .vias import VIAS, cut_box
 
-__all__ = ["LAYERS", "PURPOSES", "LayerError", "gds_layer", "GRID_NM", "RULES", "OffGridError", "on_grid",
+__all__ = ["LAYERS", "PURPOSES", "cut_box", "LayerError", "gds_layer", "GRID_NM", "RULES", "OffGridError", "on_grid",
            "LIBRARY", "load_grids", "via_templates", "native_designs", "VIAS", "layermap", "TECH_PARAMS"]
 
 

@@ -26,7 +26,7 @@ LAYERS = {
 }
 
 # layers that our cells draw pins and labels on, and the cut below each; the upper metals carry
-# labels only in layouts from elsewhere, which our checks read
+# labels only, in layouts from elsewhere that our checks read
 METALS = ("Metal1", "Metal2", "Metal3")
 UPPER_METALS = ("Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUT_BELOW = {"Metal1": "Cont", "Metal2": "Via1", "Metal3": "Via2"}
@@ -42,8 +42,10 @@ def gds_layer(name, purpose="drawing"):
         raise LayerError(f"unknown layer {name!r}; the SG13G2 map has {', '.join(LAYERS)}")
     if purpose not in PURPOSES:
         raise LayerError(f"unknown purpose {purpose!r} on {name}; use one of {', '.join(PURPOSES)}")
-    if purpose in ("pin", "label") and name not in METALS + UPPER_METALS:
-        raise LayerError(f"{name} carries no {purpose}: pins and labels go on {', '.join(METALS)}")
+    if purpose == "pin" and name not in METALS:
+        raise LayerError(f"{name} carries no pin: pins go on {', '.join(METALS)}")
+    if purpose == "label" and name not in METALS + UPPER_METALS:
+        raise LayerError(f"{name} carries no label: labels go on {', '.join(METALS + UPPER_METALS)}")
     if purpose == "boundary" and name != "prBoundary":
         raise LayerError(f"the cell boundary is drawn on prBoundary, not {name}")
     return LAYERS[name], PURPOSES[purpose]

@@ -39,6 +39,12 @@ for _cut in VIAS.values():
     on_grid(_cut.size // 2, f"{_cut.layer} half size")
 
 
+def cut_box(layer, x, y):
+    """The square cut of a via layer centred at (x, y)."""
+    half = VIAS[layer].size // 2
+    return (x - half, y - half, x + half, y + half)
+
+
 def pad(cut, enclosure, endcap, vertical):
     """A landing pad on layer around a cut centred at the origin, with the endcap along the route."""
     half = cut.size // 2

@@ -1,5 +1,5 @@
 # Synthetic runs of the decoder bench at VDD = VDD_WL = 1.08 V, on the bench's schedule: 1.5 ns
-# a period, A changing at its start, WLEN high from 0.3 to 1.0 ns into it, 50 ps edges. Unless
+# a period, WLEN high from 0.3 to 1.0 ns into it, A changing 0.1 ns after WLEN falls, 50 ps edges. Unless
 # a case says otherwise, the addressed word line rises to VDD_WL 80 ps after WLEN, falls 0.1 ns
 # after WLEN falls, and every other word line stays at 0.
 #

@@ -22,7 +22,7 @@ after WLEN falls, 0.65 ns before the next WLEN rise.
 | sf | 0 | 225.8 ps (7) | 0 | 196.2 ps (0) |
 | fs | 0 | 221.3 ps (7) | 0 | 195.7 ps (4) |
 
-The extracted decoder is 12 to 15% slower than its schematic. Address 7 (the top row of group 1)
+The extracted decoder is 13 to 15% slower than its schematic. Address 7 (the top row of group 1)
 is the slowest after extraction at every corner; which wire makes it so was not looked into.
 
 A first version of the stimulus changed A at the start of each period, only 0.3 ns before WLEN
