@@ -1,7 +1,6 @@
 import pytest
 
 from heavel.cells import column, decoder, macro
-from heavel.views import lef
 
 
 @pytest.fixture(scope="module")
@@ -61,8 +60,7 @@ def test_rings_enclose_the_blocks(top):
 
 
 def test_lef_is_a_block_with_every_pin(top):
-    text = lef.macro(macro.NAME, top.width, top.height, top.ports, top.obstructions(), directions=macro.DIRECTIONS,
-                     supply_shapes=macro.SHAPES)
+    text = top.lef()
     assert "CLASS BLOCK ;" in text
     assert "SHAPE RING" in text.split("PIN VSS")[1].split("END VSS")[0]
     assert "SHAPE" not in text.split("PIN VDD_WL")[1].split("END VDD_WL")[0]

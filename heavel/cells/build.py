@@ -42,9 +42,7 @@ def build(folder):
     for module, block, about in blocks:
         save(block.layout(), folder / "gds" / f"{module.NAME}.gds")
         (folder / "spice" / f"{module.NAME}.spice").write_text(f"* {module.NAME}, written by heavel.cells.build from {about}\n" + block.netlist())
-    (folder / "lef" / f"{macro.NAME}.lef").write_text(lef.library(lef.macro(
-        macro.NAME, top.width, top.height, top.ports, top.obstructions(), directions=macro.DIRECTIONS,
-        supply_shapes=macro.SHAPES)))
+    (folder / "lef" / f"{macro.NAME}.lef").write_text(lef.library(top.lef()))
     (folder / "lef" / f"{bitcell.SITE}.lef").write_text(lef.library(lef.site(bitcell.SITE, bitcell.SITE_WIDTH, first.height)))
     return first
 

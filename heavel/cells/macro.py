@@ -11,6 +11,7 @@ from ..primitives.ring import RING_GAP
 from ..primitives.route import HALF, REACH
 from ..tech import LIBRARY, RULES, cut_box, native_designs
 from ..tech.grids import GATE_PITCH, RAIL_WIDTH
+from ..views import lef
 from . import array, bitcell, column, decoder, strap, templates
 
 NAME = "sram16x16"
@@ -279,3 +280,8 @@ class Macro:
     def layout(self):
         design = self.design()
         return flat_layout(design, NAME, self.references)
+
+    def lef(self):
+        """The macro's LEF MACRO, with the ports of the last design()."""
+        return lef.macro(NAME, self.width, self.height, self.ports, self.obstructions(), directions=DIRECTIONS,
+                         supply_shapes=SHAPES)
