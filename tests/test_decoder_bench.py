@@ -1,12 +1,10 @@
 import importlib.util
-import os
 import re
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
+import postscript
 import pytest
 import simulator
 
@@ -151,17 +149,8 @@ def test_the_worst_of_nothing_fails():
 # post script on a whole table
 
 def post(folder, vdd="1.08"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    done = postscript.run(POST, folder, vdd)
+    return done, postscript.figures(done.stdout)
 
 
 @pytest.fixture(scope="module")

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import postscript
 import pytest
 import simulator
 
@@ -25,8 +26,7 @@ def place(case, folder):
 
 
 def post(folder):
-    return subprocess.run([sys.executable, str(POST)], cwd=ROOT, capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2"), timeout=60)
+    return postscript.run(POST, folder, "1.2", timeout=60)
 
 
 # figures from a table

@@ -1,12 +1,10 @@
 """The precharge study's pass decision and least passing time, on synthetic tables and run folders."""
 
 import importlib.util
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+import postscript
 import pytest
 
 from heavel import slice, wrdata
@@ -122,9 +120,7 @@ def decide(tmp_path, **changes):
 
 
 def post(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(VDD))
-    return subprocess.run([sys.executable, str(STUDY / "precharge.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+    return postscript.run(STUDY / "precharge.py", folder, VDD, timeout=60)
 
 
 @pytest.fixture(scope="module")

@@ -53,18 +53,18 @@ def test_a_short_wire_fails_alone_or_joined():
     plan.add(route.Wire("Metal2", "B", (5000, 1000, 5000 + route.MIN_LENGTH - 5, 1200)))
     with pytest.raises(route.RouteError, match="area"):
         plan.check()
+
+
+@pytest.mark.parametrize("top, fits", [(1600, False), (1800, True)])
+def test_joined_pieces_are_judged_by_their_merged_area(top, fits):
     plan = route.Plan(Frame())
     plan.add(route.Wire("Metal3", "C", (5000, 1000, 5200, 1300)))
-    plan.add(route.Wire("Metal3", "C", (5000, 1300, 5200, 1600)))
-    with pytest.raises(route.RouteError, match="area"):
+    plan.add(route.Wire("Metal3", "C", (5000, 1300, 5200, top)))
+    if fits:
         plan.check()
-
-
-def test_pieces_under_the_area_pass_once_joined():
-    plan = route.Plan(Frame())
-    plan.add(route.Wire("Metal3", "C", (5000, 1000, 5200, 1500)))
-    plan.add(route.Wire("Metal3", "C", (5000, 1500, 5200, 1800)))
-    plan.check()
+    else:
+        with pytest.raises(route.RouteError, match="area"):
+            plan.check()
 
 
 def test_a_via_off_its_wire_fails():

@@ -1,11 +1,9 @@
-import os
 import re
 import string
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+import postscript
 import pytest
 import simulator
 
@@ -317,17 +315,8 @@ def write_table(waves, path):
 
 
 def post(folder, vdd="1.08"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    done = postscript.run(POST, folder, vdd)
+    return done, postscript.figures(done.stdout)
 
 
 @pytest.fixture(scope="module")

@@ -1,9 +1,7 @@
-import os
 import shutil
-import subprocess
-import sys
 from pathlib import Path
 
+import postscript
 import pytest
 
 from heavel import wrdata
@@ -14,16 +12,8 @@ NAMES = {"vtc_q.txt": ["v(xcell.q)", "v(xcell.qb)"], "vtc_qb.txt": ["v(xcell.qb)
 
 
 def post(folder, vdd="1.2"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=vdd)
-    if vdd is None:
-        environment.pop("SIGNOFF_VDD")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "snm.py")], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return done, figures
+    done = postscript.run(ROOT / "benches" / "snm.py", folder, vdd, timeout=60)
+    return done, postscript.figures(done.stdout)
 
 
 @pytest.fixture

@@ -1,10 +1,8 @@
-import os
 import shutil
 import string
-import subprocess
-import sys
 from pathlib import Path
 
+import postscript
 import pytest
 import simulator
 
@@ -91,14 +89,9 @@ def table(first_fail, levels=None):
 
 
 def post(folder, vdd="1.2"):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    environment.pop("SIGNOFF_VDD", None)
-    if vdd is not None:
-        environment["SIGNOFF_VDD"] = vdd
-    done = subprocess.run([sys.executable, str(POST)], cwd=ROOT, env=environment, capture_output=True, text=True)
-    names = [line.partition(" = ")[0] for line in done.stdout.splitlines()]
-    figures = {line.partition(" = ")[0]: float(line.partition(" = ")[2]) for line in done.stdout.splitlines()}
-    return done, names, figures
+    done = postscript.run(POST, folder, vdd)
+    figures = postscript.figures(done.stdout)
+    return done, list(figures), figures
 
 
 def test_post_prints_the_four_figures_of_the_recorded_run(tmp_path):

@@ -14,6 +14,7 @@ import laygo2.object.database
 from ..export import add_rect, flat_layout
 from ..primitives import DUMMY_POLY, NMOS, NTAP, PMOS, PTAP
 from ..primitives.library import load_templates
+from ..primitives.mos import finger_lines
 from ..tech import LIBRARY, load_grids
 from ..tech.grids import (
     CMOS_HEIGHT, CMOS_TRACKS, GATE_PITCH, HALF_PITCH, MOS_HEIGHT, RAIL_WIDTH, TAP_HEIGHT, TRACK_RAIL,
@@ -59,23 +60,14 @@ ROWS = (
     Row("hold_n", "nmos", "hold_n", "WLENB", ("N1", "X"), "n0", 5),
 )
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
-
-
-def fingers(row):
-    """(drain, source) of each finger of a row, left to right."""
-    return list(zip(row.strips, row.strips[1:]))
 
 
 def netlist(size=None):
     size = size or sizes.COLUMN
-    length = f"{sizes.LENGTH:g}u"
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
     for row in ROWS:
-        for index, (left, right) in enumerate(fingers(row)):
-            lines.append(f"X{row.name}_{index} {left} {row.gate} {right} {BODY[row.kind]} {MODELS[row.kind]} "
-                         f"w={size[row.size]:g}u l={length}")
+        lines += finger_lines(row.name, row.kind, row.gate, row.strips, BODY[row.kind], size[row.size], sizes.LENGTH)
     lines += [f".ends {NAME}", ""]
     return "\n".join(lines)
 

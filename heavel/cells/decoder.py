@@ -8,6 +8,7 @@ import laygo2.object.database
 from ..export import add_rect, flat_layout, placed
 from ..primitives import DUMMY_POLY, NTAP, PTAP, stack
 from ..primitives.library import load_templates
+from ..primitives.mos import finger_lines
 from ..primitives.route import HALF, REACH, Plan, Wire
 from ..primitives.stack import draw_plan, jumper, link_gates, place_device
 from ..tech import LIBRARY, cut_box, load_grids, native_designs
@@ -20,7 +21,6 @@ NAME = "sram_decoder"
 GROUPS = 4
 ADDRESS = ("A0", "A1", "A2", "A3")
 PORTS = ADDRESS + ("WLEN",) + tuple(f"WL{row}" for row in range(GROUPS * wldriver.ROWS)) + ("VDD", "VDD_WL", "VSS")
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 BODY = {"nmos": "VSS", "pmos": "VDD"}
 
 # predecoder: A[1:0] gives PA0 to PA3, A[3:2] gives PB0 to PB3
@@ -81,13 +81,11 @@ def group_nets(group):
 
 def netlist(size=None):
     size = size or sizes.DECODER
-    length = f"{sizes.LENGTH:g}u"
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
     for prefix in PREDECODERS:
         for device in devices(prefix):
-            for index, (left, right) in enumerate(wldriver.fingers(device)):
-                lines.append(f"X{device.name}_{index} {left} {device.gate} {right} {BODY[device.kind]} "
-                             f"{MODELS[device.kind]} w={size[device.size]:g}u l={length}")
+            lines += finger_lines(device.name, device.kind, device.gate, device.strips, BODY[device.kind],
+                                  size[device.size], sizes.LENGTH)
     for group in range(GROUPS):
         lines.append(f"Xgroup{group} {' '.join(group_nets(group))} {wldriver.NAME}")
     lines += [f".ends {NAME}", ""]

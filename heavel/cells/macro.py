@@ -9,8 +9,8 @@ from ..export import add_rect, flat_layout, placed
 from ..primitives import NTAP_RING, PTAP_RING, ntap_around
 from ..primitives.ring import RING_GAP
 from ..primitives.route import HALF, REACH
-from ..tech import LIBRARY, RULES, cut_box, native_designs
-from ..tech.grids import GATE_PITCH, RAIL_WIDTH
+from ..tech import LIBRARY, cut_box, native_designs
+from ..tech.grids import GATE_PITCH, RAIL_WIDTH, VIA1_REACH
 from ..views import lef
 from . import array, bitcell, column, decoder, strap, templates
 
@@ -164,6 +164,11 @@ class Macro:
         def via2(x, y):
             rect("Via2", *cut_box("Via2", x, y))
 
+        def bottom_pin(net, left, right, top):
+            """A Metal3 line from top down to the bottom edge, its last PIN_LENGTH the pin."""
+            rect("Metal3", left, PIN_LENGTH, right, top)
+            rect("Metal3", left, 0, right, PIN_LENGTH, net)
+
         # blocks, one instance for each entry of the block list that the schematic is written from
         drawn = {array.NAME: plan.core_design, column.NAME: plan.column.design(), decoder.NAME: plan.decoder.design()}
         references.update(plan.decoder.references)
@@ -189,8 +194,7 @@ class Macro:
             _, bottom, _, top = bars[kind][side]
             centre = (bottom + top) // 2
             low, high = sorted((start, centre))
-            reach = RULES["V1.a"] // 2 + RULES["M2.c1"]
-            rect("Metal2", left, low - (reach if side == "bottom" else 0), right, high + (reach if side == "top" else 0))
+            rect("Metal2", left, low - (REACH if side == "bottom" else 0), right, high + (REACH if side == "top" else 0))
             via1((left + right) // 2, centre)
 
         # supplies: the core's strap lines
@@ -217,12 +221,11 @@ class Macro:
         slice_left = plan.slices[0][0]
         slice_right = plan.slices[-1][0] + plan.column.width
         gap = (plan.slices[array.PERIOD - 1][0] + plan.column.width, plan.slices[array.PERIOD][0])
-        reach = RULES["V1.a"] // 2 + RULES["M1.c1"]
         half = RAIL_WIDTH // 2
         for net, y in rails:
             ends = [(left + right) // 2 for _, left, right, line in lines if line == net]
-            rect("Metal1", ends[0] - reach, y - half, slice_left, y + half)
-            rect("Metal1", slice_right, y - half, ends[-1] + reach, y + half)
+            rect("Metal1", ends[0] - VIA1_REACH, y - half, slice_left, y + half)
+            rect("Metal1", slice_right, y - half, ends[-1] + VIA1_REACH, y + half)
             rect("Metal1", gap[0], y - half, gap[1], y + half)
         for net, steps in EXITS.items():
             y = plan.control_line(net)
@@ -230,8 +233,7 @@ class Macro:
             x = slice_left - steps * GATE_PITCH
             rect("Metal2", x - REACH, y - HALF, slice_left, y + HALF)
             via2(x, y)
-            rect("Metal3", x - HALF, PIN_LENGTH, x + HALF, y + REACH)
-            rect("Metal3", x - HALF, 0, x + HALF, PIN_LENGTH, net)
+            bottom_pin(net, x - HALF, x + HALF, y + REACH)
 
         # decoder: collectors to the rings, WLEN joined to the slices' under the blocks
         dx, dy = plan.decoder_origin
@@ -248,9 +250,11 @@ class Macro:
         for net in ("WLEN",) + decoder.ADDRESS:
             for layer, (left, bottom, right, top) in plan.decoder.ports[net]:
                 if layer == "Metal3" and bottom == 0:
-                    rect("Metal3", dx + left, PIN_LENGTH, dx + right, dy)
-                    if net != "WLEN":
-                        rect("Metal3", dx + left, 0, dx + right, PIN_LENGTH, net)
+                    # the decoder's WLEN only reaches down to the join with the slices' WLEN pin
+                    if net == "WLEN":
+                        rect("Metal3", dx + left, join - REACH, dx + right, dy)
+                    else:
+                        bottom_pin(net, dx + left, dx + right, dy)
         (_, (left, _, right, top)), = [shape for shape in plan.decoder.ports["VDD_WL"] if shape[0] == "Metal3"]
         rect("Metal3", dx + left, dy + top, dx + right, self.height - PIN_LENGTH)
         rect("Metal3", dx + left, self.height - PIN_LENGTH, dx + right, self.height, "VDD_WL")
@@ -263,8 +267,7 @@ class Macro:
                         continue
                     if bit % 2:
                         left, right = plan.column.width - right, plan.column.width - left
-                    rect("Metal3", x + left, PIN_LENGTH, x + right, y)
-                    rect("Metal3", x + left, 0, x + right, PIN_LENGTH, f"{net}{bit}")
+                    bottom_pin(f"{net}{bit}", x + left, x + right, y)
 
         design.append(laygo2.object.Rect(xy=[[0, 0], [self.width, self.height]], layer=["prBoundary", "boundary"]))
         self.references = references

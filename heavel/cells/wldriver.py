@@ -7,6 +7,7 @@ import laygo2.object.database
 
 from ..export import add_rect, flat_layout
 from ..primitives import NTAP, PTAP
+from ..primitives.mos import finger_lines
 from ..primitives.library import load_templates
 from ..primitives.route import HALF, REACH, SPACE, Plan, Wire
 from ..primitives.stack import (
@@ -57,24 +58,14 @@ def devices(row):
     )
 
 
-MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-
-
-def fingers(device):
-    """(drain, source) of each finger of a device, left to right."""
-    return list(zip(device.strips, device.strips[1:]))
-
-
 def netlist(size=None):
     """One subcircuit instance line per finger, as the column slice writes its devices."""
     size = size or sizes.WLDRIVER
-    length = f"{sizes.LENGTH:g}u"
     lines = [f".subckt {NAME} {' '.join(PORTS)}"]
     for row in range(ROWS):
         for device in devices(row):
-            for index, (left, right) in enumerate(fingers(device)):
-                lines.append(f"X{device.name}_{index} {left} {device.gate} {right} {device.body} "
-                             f"{MODELS[device.kind]} w={size[device.size]:g}u l={length}")
+            lines += finger_lines(device.name, device.kind, device.gate, device.strips, device.body,
+                                  size[device.size], sizes.LENGTH)
     lines += [f".ends {NAME}", ""]
     return "\n".join(lines)
 

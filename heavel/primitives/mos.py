@@ -12,6 +12,12 @@ from .base import Primitive, Shapes, microns, nm, whole
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 
+def finger_lines(name, kind, gate, strips, body, width, length):
+    """A subcircuit instance line per finger of a row, left to right; width and length in um."""
+    return [f"X{name}_{index} {left} {gate} {right} {body} {MODELS[kind]} w={width:g}u l={length:g}u"
+            for index, (left, right) in enumerate(zip(strips, strips[1:]))]
+
+
 def contact_column(bottom, top):
     """(bottom, top) of each contact in a diffusion column, as many as fit, centred on the manufacturing grid."""
     size, space, inset = RULES["Cnt.a"], RULES["Cnt.b"], RULES["Cnt.c"]
