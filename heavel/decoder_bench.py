@@ -1,6 +1,6 @@
 """Word lines of the decoder bench, from the table that benches/decoder.sp writes."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -116,8 +116,8 @@ def accesses(waves, vdd, vdd_wl=None):
         passes = crossings(waves.time, wordline, vdd_wl / 2, rising=True)
         passes = passes[(passes > rise) & (passes <= end)]
         delay = float(passes[0] - rise) if passes.size else None
-        right = peak > HIGH * vdd_wl and last < LOW * vdd and not strays
-        result.append(Access(address, rise, end, peak, last, strays, delay, right))
+        access = Access(address, rise, end, peak, last, strays, delay, right=True)
+        result.append(replace(access, right=not faults(access, vdd, vdd_wl)))
     return result
 
 
